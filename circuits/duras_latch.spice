@@ -1,0 +1,60 @@
+* ============================================================================
+* duras_latch.spice    StrongARM latch with its clock buffer
+* ============================================================================
+
+.subckt duras_latch inp inn clk clki latp latn vdda vss
+
+* ----------------------------------------------------------------------------
+* Clock buffer
+* ----------------------------------------------------------------------------
+* fanout of about 3 from the clk pin
+XMbn1 clkb clk  vss  vss  sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMbp1 clkb clk  vdda vdda sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* drives the tail, four reset gates, the delay chain and the logic clock
+XMbn2 clki clkb vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMbp2 clki clkb vdda vdda sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Tail and input pair
+* ----------------------------------------------------------------------------
+* wide, so the tail node stays within 50 mV of vss while the pair integrates
+XMt  tail clki vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* L = 0.2u lowers the threshold for 0.25 V of overdrive at 0.86 V common mode
+* (slow), and the modest width keeps the kickback down
+XMip xp   inp  tail vss sg13_lv_nmos w=1.5u l=0.2u  as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMin xn   inn  tail vss sg13_lv_nmos w=1.5u l=0.2u  as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* ----------------------------------------------------------------------------
+* Cross-coupled inverters
+* ----------------------------------------------------------------------------
+* L = 0.2u has a lower threshold and more current near mid-rail than 0.13u,
+* which matters at 1.08 V where both devices regenerate near threshold
+XMnp latp latn xp   vss  sg13_lv_nmos w=2u l=0.2u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnn latn latp xn   vss  sg13_lv_nmos w=2u l=0.2u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sized to keep the losing output above vdda/2 at typical
+XMpp latp latn vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpn latn latp vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Reset
+* ----------------------------------------------------------------------------
+* restores every node well within the 1 ns reset phase
+XMrp  latp clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrn  latn clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrxp xp   clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrxn xn   clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* Both sides carry equal wire loads, because any skew between latp and latn
+* reads as offset in the calibration loop.
+Xw1 clki vss cparasitic c=3f
+Xw2 clkb vss cparasitic c=1f
+Xw3 latp vss cparasitic c=1f
+Xw4 latn vss cparasitic c=1f
+Xw5 xp   vss cparasitic c=0.5f
+Xw6 xn   vss cparasitic c=0.5f
+Xw7 tail vss cparasitic c=0.5f
+
+.ends
