@@ -125,7 +125,7 @@ end
 * threshold at code 32, a coarse pass around the delay, then a fine one
 * Each tran opens a new plot, so values carried between passes are variables.
 let centre = delays[32]
-let from = centre - 100p
+let from = centre - 180p
 let pair_half = 3*half
 set half = $&half
 set pair_half = $&pair_half

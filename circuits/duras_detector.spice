@@ -62,12 +62,12 @@ Xclock_n clock code vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2
 *-----------------------------------------------------------------------------
 * Weak pull-ups put the threshold below mid-supply, so a metastable latch reads
 * as not done. Both stack orders are placed in parallel.
-Xdone_p1 done latp vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ weak, lowers threshold
-Xdone_p2 done latn vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ weak, lowers threshold
-Xdone_n1 done latp stack1 vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-Xdone_n2 stack1 latn vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-Xdone_n3 done latn stack2 vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-Xdone_n4 stack2 latp vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xdone_p1 done latp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u       $ weak, lowers threshold
+Xdone_p2 done latn vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u       $ weak, lowers threshold
+Xdone_n1 done latp stack1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdone_n2 stack1 latn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdone_n3 done latn stack2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xdone_n4 stack2 latp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * busy
 Xbusy_p busy done vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ small, light load on done
