@@ -8,7 +8,7 @@ Finding          Severity   Failing case                                        
 ================ ========== ======================================================= ====================================================== =====================================================
 R1               critical   Delay servo of the wrong sign leaves the code at a rail  A slow flag lengthens the delay (rtl/duras_cal.sv)     Logic test and lock_time: not written yet
 R2               critical   From the longest delay the first trim step came late     Delay code resets to mid-range, fast acquisition        Logic test from each end and lock_time: not yet
-R3               major      4-bit starving current gave 17 to 64 ps steps            Fixed current, 6-bit switched cap_cmim load            Detector bench: written, first cut in progress
+R3               major      4-bit starving current gave 17 to 64 ps steps            Fixed current, 6-bit switched cap_cmim load            Detector bench: written, not yet passing
 R4               critical   One-pole channel leaves a 15 mV gap in the PRBS7 levels  Eight-section ladder (benches/duras_channel.spice)     Channel bench and offset_at_lock_mv: not yet
 R5               major      Beyond the inner eye the trim stalls with wrong flags    Disparity rule on ones over 64 bits (RTL)              model_lock and logic test: not yet
 R6               major      Body effect raised the step above 1.5 mV at slow         Step centred at 1.22 mV, eta measured                  Trim bench: exists, trim_step met at all corners

@@ -40,3 +40,8 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 4.1 A low-voltage cascode whose cascode gate bias is fed from a cascoded output cannot start, because no current flows until the cascode gate is up. The cascode gate branches of duras_bias hang on plain mirrors of iref.
 
 4.2 ngspice takes --top-module as its own option, so vlnggen cannot be told the top module. The wrapper duras_cal_cosim is the only top-level module, and because vlnggen names its library after a .v argument, the .sv build leaves build/cosim/.so, which the Makefile renames.
+
+5 Decision-time detector
+------------------------
+
+5.1 The first cut of duras_detector was left unfinished. Its bench at typical stops with "no single slow flip found at code 32": the sweep of the latch edge time around the delayed clock did not show one clean change of the slow flag. The cause has not been found yet.
