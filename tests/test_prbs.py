@@ -21,7 +21,7 @@ def test_prbs7_period_and_balance():
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert longest_run(bits[:127], 1) == 7
-    assert longest_run(np.concatenate([bits, bits])[:254], 0) == 6
+    assert longest_run(bits, 0) == 6
 
 
 def test_prbs7_ones_window_stays_in_27_to_37():
