@@ -8,21 +8,24 @@
 * Clock buffer
 * ----------------------------------------------------------------------------
 * fanout of about 3 from the clk pin
-XMbn1 clkb clk  vss  vss  sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMbp1 clkb clk  vdda vdda sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
-* drives the tail, four reset gates, the delay chain and the logic clock
-XMbn2 clki clkb vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMbp2 clki clkb vdda vdda sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMbn1 clkb clk  vss  vss  sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMbp1 clkb clk  vdda vdda sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* drives the tail, five reset gates, the detector and the logic clock
+XMbn2 clki clkb vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMbp2 clki clkb vdda vdda sg13_lv_pmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-* wide, so the tail node stays within 50 mV of vss while the pair integrates
+* wide, so the tail node stays near vss while the pair integrates (0.12 V at
+* slow, 50 ps into the phase)
 XMt  tail clki vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * L = 0.2u lowers the threshold for 0.25 V of overdrive at 0.86 V common mode
-* (slow), and the modest width keeps the kickback down
-XMip xp   inp  tail vss sg13_lv_nmos w=1.5u l=0.2u  as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMin xn   inn  tail vss sg13_lv_nmos w=1.5u l=0.2u  as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* (slow). At slow the outputs stall near 0.5 V, where both cross-coupled
+* pairs barely conduct, so the pair is 4u to reach that point sooner and leave
+* more of the phase for regeneration. This doubles the kickback.
+XMip xp   inp  tail vss sg13_lv_nmos w=4u   l=0.2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMin xn   inn  tail vss sg13_lv_nmos w=4u   l=0.2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ----------------------------------------------------------------------------
 * Cross-coupled inverters
@@ -38,11 +41,14 @@ XMpn latn latp vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * ----------------------------------------------------------------------------
 * Reset
 * ----------------------------------------------------------------------------
-* restores every node well within the 1 ns reset phase
-XMrp  latp clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrn  latn clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrxp xp   clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrxn xn   clki vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The outputs carry the SR latch and the detector. A residue of the last
+* decision left at the next edge acts as an offset toward that decision, so
+* the equalizer shorts latp to latn and the resets are 1u.
+XMrp  latp clki vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrn  latn clki vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMeq  latp clki latn vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrxp xp   clki vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrxn xn   clki vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Wire loads
