@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim test signoff clean
+.PHONY: all cosim stimuli test signoff clean
 
-all: cosim
+all: cosim stimuli
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -20,6 +20,14 @@ build/cosim/duras_cal.so: rtl/duras_cal.sv rtl/duras_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/duras_cal.sv ../../rtl/duras_cal_cosim.sv > vlnggen.log 2>&1
 	test -f build/cosim/.so
 	mv build/cosim/.so $@
+
+# ----------------------------------------------------------------------------
+# Data records of the lock benches
+# ----------------------------------------------------------------------------
+stimuli: build/stimuli/lock.spice
+
+build/stimuli/lock.spice: duras/stimuli.py duras/prbs.py
+	$(PYTHON) -m duras.stimuli build/stimuli
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -6,16 +6,18 @@ duras_trimdac trim step and range into the preamplifier
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The DAC has a supply of its own, so idd_ua is its current alone (the
-* 63 uA of the units plus the 10 uA reference).
+* The preamp tails and the DAC reference come from duras_bias, fed by the
+* 10 uA reference. The DAC has a supply of its own, so idd_ua is its current
+* alone (the 63 uA of the units plus the 10 uA reference).
+.include $ROOT/benches/fixtures.spice
 Vdda    vdda     0         {vdd}
 Vdac    vdac     0         {vdd}
-Vbias   vbias    0         {vdd}
-Itp     vbias    itail_p   10u
-Itn     vbias    itail_n   10u
-Iinjp   vbias    injp      0
-Iinjn   vbias    injn      0
-Iidac   idac     0         10u
+Vref    vref     0         {vdd}
+Xref    iref     vref      duras_reference
+Xbias   iref     itail_p   itail_n   idly  idac  vdda  0  duras_bias
+XMdly   idly     idly      0         0     sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Iinjp   vdda     injp      0
+Iinjn   vdda     injn      0
 
 * ----------------------------------------------------------------------------
 * Input at 0.8 V common mode through 50 ohm per side
@@ -76,13 +78,10 @@ Xpreamp inp inn outp outn itail_p itail_n isp isn injp injn vdda 0 duras_preamp
 Xdac    dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 isp isn idac vdac 0 duras_trimdac
 
 * ----------------------------------------------------------------------------
-* Latch input pair and wire load
+* Latch, in its reset phase as during a code change
 * ----------------------------------------------------------------------------
-Vlatch  latchtail  0  0.2
-XLP     latchtail  outp  latchtail  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLN     latchtail  outn  latchtail  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xwp     outp  0  cparasitic c=5f
-Xwn     outn  0  cparasitic c=5f
+Vclk    clk    0  0
+Xlatch  outp   outn  clk  clki  latp  latn  vdda  0  duras_latch
 
 .control
 save v(outp) v(outn) v(isp) v(isn) v(idac) i(vdac)
