@@ -1,24 +1,167 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it. The table below keeps each finding with its severity, its fix and the test or run that is to cover it, and says whether that run exists yet.
+1 Findings
+----------
 
-================ ========== ======================================================= ====================================================== =====================================================
-Finding          Severity   Failing case                                            Fix                                                    Test or run, and whether it exists
-================ ========== ======================================================= ====================================================== =====================================================
-R1               critical   Delay servo of the wrong sign leaves the code at a rail  A slow flag lengthens the delay (rtl/duras_cal.sv)     Logic test and lock_time: not written yet
-R2               critical   From the longest delay the first trim step came late     Delay code resets to mid-range, fast acquisition        Logic test from each end and lock_time: not yet
-R3               major      4-bit starving current gave 17 to 64 ps steps            Fixed current, 6-bit switched cap_cmim load            Detector bench: written, not yet passing
-R4               critical   One-pole channel leaves a 15 mV gap in the PRBS7 levels  Eight-section ladder (benches/duras_channel.spice)     Channel bench and offset_at_lock_mv: not yet
-R5               major      Beyond the inner eye the trim stalls with wrong flags    Disparity rule on ones over 64 bits (RTL)              model_lock and logic test: not yet
-R6               major      Body effect raised the step above 1.5 mV at slow         Step centred at 1.22 mV, eta measured                  Trim bench: exists, trim_step met at all corners
-R7               major      Preamp source node too low at slow                       Longer pair, lower threshold                           Preamp and trim benches print source nodes: exist
-R8               major      Latch common mode 0.75 V at slow starved the latch        RL times Itail at most 0.22 V                          Preamp bench (0.869 V at slow): exists
-R9               major      Plain bisection of the flag difference has no sign change Decision balance first, flag edges within 30 mV        Residual search tests: not yet
-R10              major      Eye drop at the first counted bit made errors            Drop at freeze, count over bits 200 to 299             errors_20mv: not yet
-R11              major      Residual bench took 87 of 136 CPU-minutes                One device per DAC bit, forced codes                   CI time record: not yet
-R12              minor      A lock that never rises could print a stale lock_bits    Post script fails when lock never rises                Lock decoder test: not yet
-R13              minor      Power budget missed the detector and cascode branches    Budget corrected                                       power and power_stretch: not yet
-================ ========== ======================================================= ====================================================== =====================================================
+The plan was reviewed before design work by reading the requirements and the plan and working concrete cases through it. A second round re-ran the first landed blocks at the three corners and stepped the logic bit by bit over all 127 PRBS7 phases. The table below keeps each finding with its severity, its fix and the test or run that covers it, and says whether that run exists yet. Bench figures are those of `signoff sim` on the schematic at the corner named.
 
-Cases of the second review of the plan are not entered yet. Two were taken into the logic already: after lock a slow flag moves the trim by one eighth of a code, and the ones counter acts only before lock. Neither has been simulated.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and whether it exists
+   * - R1
+     - critical
+     - A delay servo of the wrong sign leaves the delay code at a rail, and the trim never moves.
+     - A slow flag lengthens the delay and a resolved decision shortens it (rtl/duras_cal.sv).
+     - RTL test case 1 (servo direction): exists and passes. lock_time at every corner: lock bench, runs in CI.
+   * - R2
+     - critical
+     - From the longest delay the first trim step came after 144 to 240 bits.
+     - The delay code resets to mid-range (code 32). R17 replaced the fast acquisition.
+     - RTL test case 2 (one step a bit from reset toward each end): exists and passes. lock_time: lock bench.
+   * - R3
+     - major
+     - A 4-bit starving current gave 17 to 64 ps steps, so the servo limit-cycled.
+     - Fixed starving current and a 6-bit switched cap_cmim load.
+     - Detector bench printing delay against code at every corner: exists.
+   * - R4
+     - critical
+     - A one-pole channel leaves a 15 mV gap in the PRBS7 levels, in which the detector is blind.
+     - Eight-section ladder (benches/duras_channel.spice).
+     - Channel bench printing inner eye, peak and largest level gap at both rates: exists. offset_at_lock_mv: lock bench.
+   * - R5
+     - major
+     - Beyond the inner eye the trim stalls on misdecided bits that flag with the wrong polarity.
+     - Disparity rule on the ones over 64 bits, before lock only (R15).
+     - RTL test case 5 (a constant offset beyond the inner eye): exists and passes. model_lock: the model is not built.
+   * - R6
+     - major
+     - Body effect raised the step above 1.5 mV at slow.
+     - Step centred at 1.22 mV with eta measured.
+     - Trim bench, now fed through duras_bias: exists, trim_step met at every corner.
+   * - R7
+     - major
+     - The preamp source node was too low at slow.
+     - Longer input pair, lower threshold.
+     - Preamp and trim benches print the source nodes: exist.
+   * - R8
+     - major
+     - A latch common mode of 0.75 V at slow starved the latch.
+     - RL times Itail at most 0.22 V.
+     - Preamp bench (0.87 V at slow): exists.
+   * - R9
+     - major
+     - A plain bisection of the flag difference has no sign change.
+     - Decision balance first, then the flag edges within 30 mV of it (duras/residual.py).
+     - tests/test_residual.py, with known offsets of both signs, unequal thresholds in both orders and garbled flags: exists and passes. Residual bench: see signoff/pending.
+   * - R10
+     - major
+     - An eye drop at the first counted bit made errors of its own.
+     - The drop comes at freeze (bit 192) and errors count over bits 200 to 299 (duras/stimuli.py, duras/lock.py).
+     - errors_20mv: lock bench.
+   * - R11
+     - major
+     - The residual bench took 87 of 136 CPU minutes.
+     - One device per DAC bit, forced codes, short search runs.
+     - CI wall time and bench minutes in the datasheet notes (doc/ci_time.rst).
+   * - R12
+     - minor
+     - A lock that never rises could print a stale lock_bits.
+     - The lock bench fails when lock never rises.
+     - tests/test_decoder.py, a waveform without lock and one with a half-swing lock: exist and pass.
+   * - R13
+     - minor
+     - The power budget missed the detector and cascode branches.
+     - Budget corrected.
+     - Power bench at typical: exists.
+   * - R14
+     - major
+     - With whole-code steps the data pattern alone walks the trim by up to 5 codes, so the offset at lock reached 6 to 9 mV.
+     - After lock a slow flag moves the trim by a quarter code.
+     - offset_at_freeze row of the project's own (lock bench). RTL test case 6 (PRBS15 after lock): exists, a listed miss (section 2).
+   * - R15
+     - major
+     - PRBS15 and PRBS31 leave the 24 to 40 ones window about 4 % of the time, which stepped a locked trim.
+     - The disparity rule acts only before lock.
+     - RTL test case 5 checks its absence after lock: exists and passes.
+   * - R16
+     - major
+     - Residual and clock-to-output are binding on the extracted core but ran on schematics.
+     - Each drawn block gets its layout key, so those benches simulate its extracted netlist.
+     - Not built: no block is drawn yet (signoff/pending).
+   * - R17
+     - critical
+     - A servo jump of four codes a bit passed the whole data band, so the trim followed the data.
+     - The servo moves one accumulator step a bit from reset.
+     - RTL test case 2: exists and passes. lock_time and errors_20mv: lock bench.
+   * - R18
+     - critical
+     - With the threshold above the eye every bit flags, the trim reverses with the data and lock rose 5 to 25 mV from the null.
+     - Lock also needs 64 decisions since reset and 8 to 24 slow flags in the last 32 bits.
+     - RTL test case 3 (all-slow and no-slow sequences never lock): exists and passes. offset_at_freeze: lock bench.
+   * - R19
+     - critical
+     - At 40 mV an early lock ended the disparity rule and the trim ran to 58 mV of offset.
+     - R18.
+     - RTL test case 5: exists and passes. model_lock: not built. The RTL test's own model still locks 45 of 127 phases more than 10 mV from the null at -40 mV (section 2).
+   * - R20
+     - major
+     - The residual bench forced a delay code at a dither extreme, above the square.
+     - The residual bench forces the mean delay code over the 32 bits before freeze, rounded.
+     - Residual bench: see signoff/pending.
+   * - R21
+     - critical
+     - The SR latch's load on each latch output depended on the stored bit, so the latch repeated its last decision up to 10 mV.
+     - Matched inverters ahead of a ratioed SR latch, a 1 um equalizer and 1 um resets in the latch.
+     - Latch bench with the real SR latch and detector as loads, printing the hysteresis, held to 1 mV by the latch_hysteresis row: exists, met at every corner.
+   * - R22
+     - major
+     - Detector steps of 4.0 ps at typical against a 15 ps band, 11 ps at slow, and -1.5 ps at fast.
+     - Monotonic delay with every step at most a quarter of the data band at its corner.
+     - Detector bench printing the largest and smallest step, latch bench printing the spread: exist.
+   * - R23
+     - major
+     - Benches stood in for neighbouring blocks with ideal parts.
+     - Benches of binding rows drive the blocks through duras_bias, and every block bench loads its block with its next stage.
+     - Trim, clk2q, lock, power and latch benches: exist.
+   * - R24
+     - major
+     - At slow the latch regenerated weakly and split its outputs only at 763 ps.
+     - A wider input pair, stronger resets and a faster clock buffer.
+     - Latch hysteresis at slow (met) and clk_to_output at slow (not met, signoff/pending).
+
+2 Cases of the second plan review
+---------------------------------
+
+Four further cases came from reading the plan against the specification. Each is entered below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Test or run
+   * - 1
+     - With whole-code steps the data pattern alone moves the locked trim by about three codes each way, beyond 3 mV.
+     - Fixed. After lock a slow flag moves the trim by a quarter code, which is R14.
+     - offset_at_freeze row (lock bench) and the RTL test's lock case, whose offset at bit 192 stayed within 2.9 mV over all 127 phases.
+   * - 2
+     - The ones counter drives a locked trim away on any PRBS longer than PRBS7.
+     - Fixed for the ones counter, which acts only before lock (R15). A PRBS15 record after lock still walks the trim from -2 to +4 codes through the slow flags alone, so that check is kept as a listed miss.
+     - RTL test cases 5 and 6. Case 6 is listed in signoff/pending.
+   * - 3
+     - Rows required on the extracted core are signed off on the schematic.
+     - Not built yet. No block is drawn, and residual and clk_to_output stand on the schematic until the layout keys exist.
+     - Listed in signoff/pending under the layout entries.
+   * - 4
+     - The delay servo cannot reach its operating point at the corners in time for lock.
+     - Partly wrong. A multi-code jump overshoots the data band (R17), so the servo moves one step a bit. The detector's span is set from the latch's decision times at all corners. Whether lock comes in time at slow and fast is decided by the lock bench at every corner.
+     - lock_time at every corner in CI, with its figures in signoff/pending where unmet.

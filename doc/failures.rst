@@ -34,6 +34,16 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 3.4 Under batch ngspice the results of netlist .meas lines could not be read inside .control. All measurements moved into .control.
 
+3.5 With the real SR latch and detector as loads, the latch repeated its last decision: after a 40 mV decision the opposite 5 mV was decided wrongly (R21). Two causes were found. The NAND SR latch switched a series device by the stored bit, so each latch output saw a load that depended on the last decision. The 0.5 um resets also left 1.3 mV of the last decision on the outputs at the next edge, which alone gave 0.84 mV of hysteresis at typical. The SR latch now takes latp and latn through matched inverters, and the latch has a 1 um equalizing PMOS across its outputs and 1 um resets.
+
+3.6 At slow the latch was still unresolved when its reset began, so the SR latch kept the old bit and the hysteresis read 3.75 mV. The input pair went from 1.5 um to 4 um, and the inverters' PMOS to 0.5 um.
+
+3.7 A wider cross-coupled NMOS pair, or a weaker PMOS pair, pushed the losing output's dip to 0.48 V, onto the input inverters' threshold. Both were rejected. A 1 um PMOS in those inverters would switch on the losing output at fast (0.70 V against a 0.69 V dip), so it is 0.5 um.
+
+3.8 A cross-coupled NOR SR latch behind the inverters put a series PMOS in the path, and clock to bit reached 1.2 ns at slow. It became a ratioed latch, one NMOS per input with cross-coupled keepers. More gates on the set node slowed the weak inverter and raised the hysteresis again.
+
+3.9 The detector's operating point failed at slow in the latch bench with "timestep too small". The latch bench sets rshunt to 1e12 Ohm.
+
 4 Bias and logic build
 ----------------------
 
@@ -45,3 +55,29 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 ------------------------
 
 5.1 The first cut of duras_detector was left unfinished. Its bench at typical stops with "no single slow flip found at code 32": the sweep of the latch edge time around the delayed clock did not show one clean change of the slow flag. The cause has not been found yet.
+
+6 Calibration logic
+-------------------
+
+6.1 The servo moved four delay codes a bit until its first reversal, which jumped past the whole data band, so every bit flagged slow and the trim followed the data (R17). It now moves one accumulator step a bit from reset.
+
+6.2 With the threshold above the eye, every bit flags and the trim reverses with every data transition, so lock came within a few bits with the trim far from the null (R18, R19). Lock now also needs 64 decisions since reset and 8 to 24 slow flags in the last 32 bits.
+
+6.3 Icarus reads `before` as a keyword, and its $isunknown on a concatenation returned 1. The testbench renamed the variables and checks unknowns with an XOR reduction.
+
+6.4 A signed one-bit constant 1'sd1 is -1, so a quarter step went the wrong way in a first cut. The fraction steps use typed constants.
+
+6.5 On PRBS15 after lock the quarter-code steps still walk the trim from -2 to +4 codes over a period, because in a stretch with few ones the servo follows the local data and flags settled zeros. Eighth and sixteenth steps, and holding the trim while the ones count is outside 24 to 40, narrowed the walk to about 1.7 codes at best. None meets one code, so the case is kept as a listed miss.
+
+7 Slice benches
+---------------
+
+7.1 The operating point of the whole slice with its logic did not converge, and failed to NaN in every node. The slice benches ramp their supplies from zero in 10 ns, and reset falls once the supply is up, because Verilator starts every register at zero and the asynchronous reset acts on its edge.
+
+7.2 d_cosim lists vector ports from the most significant bit, so the first wiring of duras_top read the reset on the wrong input and the delay code on the wrong pins. The order was found by holding reset and reading which output carried code 32.
+
+7.3 The standard-cell drivers from the logic to the analog blocks were wired input first, so each buffer drove back into its dac_bridge and the code pins floated near mid-supply. The kit's sg13g2_buf_1 takes its output first (X A VDD VSS), and duras_top now follows that order.
+
+7.4 A .save line in a deck limits every later analysis to its vectors, so the DC null of the replica found no output. The replica's DC nulls run in a deck of their own.
+
+7.5 The first lock run took 15 minutes of CPU at typical. Of that, about 30 % was the null replica evaluated at zero supply during the transient, and reltol=1e-4 rejected one time point in six. The lock bench became a command bench whose replica runs apart from the transient, and its transient uses reltol=1e-3.

@@ -1,6 +1,6 @@
 # DURAS
 
-DURAS is a data-sampler slice for a low-power 500 Mb/s serial-link receiver on IHP SG13G2. A resistively degenerated NMOS preamplifier drives a StrongARM latch, whose outputs set an SR latch (the recovered bit) and feed a decision-time detector. With an offset, decisions of the weaker polarity resolve later; the detector flags them, and the calibration logic steps a 7-bit sign-magnitude current trim toward that polarity. The offset is cancelled in the background on live PRBS data, without shorting the inputs or a spare sampler.
+DURAS is a data-sampler slice for the receiver of a low-power 500 Mb/s serial link on IHP SG13G2. It cancels its own offset in the background on live PRBS data, to a residual of 3 mV, without shorting its inputs and without a spare sampler. A resistively degenerated NMOS preamplifier drives a StrongARM latch. With an offset, decisions of the weaker polarity resolve later, so a decision-time detector flags them and the calibration logic steps a 7-bit sign-magnitude current trim toward that polarity. The slice is delivered as hand-written SPICE subcircuits (circuits/) and synthesisable SystemVerilog (rtl/).
 
 ## 1 Block diagram
 
@@ -16,38 +16,53 @@ DURAS is a data-sampler slice for a low-power 500 Mb/s serial-link receiver on I
                                            trim[6:0], lock <--[cal logic] --dly, dp, dn
 ```
 
-## 2 Status
+The analog top is duras_slice. duras_top adds the calibration logic, simulated in ngspice through d_cosim with Verilator, with the kit's sg13g2_buf_1 cells as the drivers between the logic and the analog blocks.
 
-The six leaf blocks exist as first-cut transistor schematics (circuits/) with their own benches, and the calibration logic exists as SystemVerilog (rtl/duras_cal.sv), built for d_cosim by `make`. The slice itself (duras_slice, duras_top) is not assembled yet, so no lock, residual, clock-to-output or power figure exists. Everything not built or not met is listed in signoff/pending, which CI prints.
+## 2 Results
 
-## 3 Results
-
-The table below gives the figures of the specification rows measured so far. Each comes from the schematic (no layout is drawn), from `signoff run signoff/duras.toml` on 2026-12-22.
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/duras.toml BENCH --corner CORNER` on 2026-12-22, one run a bench and corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| trim_step (mV, each side) | 1.0 to 1.5 | 1.22 | 1.32 | 1.13 |
-| trim_range (mV, each side) | at least 63 | 77.0 | 83.0 | 70.9 |
-| bias_startup (ns) | at most 1000 | 82 | 90 | 73 |
+| lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 82 | 89 | 77 |
+| function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 |
+| errors_20mv, errors over bits 200 to 299 | 0 | 0 | 0 | 0 |
+| offset_at_freeze, the project's own row (mV) | at most 3 | 1.37 | 1.69 | 1.16 |
+| clk_to_output at 5 mV (ps) | at most 800 | 547 | 914, not met | 407 |
+| power (uW) | at most 600 | 463 | - | - |
+| power_stretch (uW) | at most 350, stretch | 463, not met | - | - |
+| errors_1gbps, stretch | 0 | 0 | - | - |
+| trim_step (mV) | 1.0 to 1.5 | 1.25 | | |
+| trim_range (mV) | at least 63 | 78.9 | | |
+| latch_hysteresis, the project's own row (mV) | at most 1 | 0.02 | 0.68 | 0.02 |
 
-The block benches give the following figures at typical, from `signoff sim signoff/duras.toml BENCH --corner tt` (schematic).
+The residual offset, its mismatch run and the model rows are not measured yet, and signoff/pending says why.
 
-| Block | Figure | tt |
-|---|---|---|
-| Preamplifier | gain, bandwidth | 1.16, 1.41 GHz |
-| StrongARM latch | decision time at 5 mV and 30 mV | 230 ps, 213 ps |
-| StrongARM latch | power at 500 MHz | 67.5 uW |
 
-## 4 Use
+## 3 Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Verilator and the IHP SG13G2 PDK under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 PDK under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints.
 
-Set up and run the main bench (the lock bench at typical, once it exists; today the trim bench):
+Set up and run the lock bench at typical:
 
-    make all && signoff sim signoff/duras.toml trim --corner tt
+    make all && signoff sim signoff/duras.toml lock --corner tt
 
 Run the tests:
 
     make test
 
-CI runs `.ci/run`, which installs the packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/.
+CI runs `.ci/run`, which installs the packages, builds, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/.
+
+## 4 Files
+
+The table below names the parts of the project.
+
+| Folder | Content |
+|---|---|
+| circuits/ | One block a file: duras_bias, duras_preamp, duras_trimdac, duras_latch, duras_srlatch, duras_detector, and the tops duras_slice and duras_top |
+| benches/ | ngspice decks of the block and slice benches, the bench channel and the fixtures |
+| rtl/ | Calibration logic duras_cal and its d_cosim wrapper |
+| duras/ | Stimuli and measurements: PRBS, data records, waveform decoder, channel levels, balance searches, the lock command bench |
+| tests/ | pytest cases, the logic testbench (tests/logic/) and the planted faults (tests/faults/) |
+| signoff/ | Configuration, locked limits and the pending list |
+| doc/ | Design review, design failures and the CI time record |
