@@ -14,14 +14,15 @@ detector: delay against code and sampling threshold
 .param far     = {60m*gain}
 .param period  = 2n
 .param edge    = 50p
-.param warm    = 4
 
-* search = 0 counts the code up once a period from period warm. search = 1
-* holds code 32 and steps the overdrive from high down to low times near in
-* eleven geometric steps, each level once per polarity.
-.param search  = 0
-.param high    = 2.4
-.param low     = 1
+* Periods 0 to 2 let the bias settle at code 0. Periods 3 to 66 count the
+* code up from 0 while the input runs +near, -near, +far, -far over and
+* over. From period 67 the code holds at 32 and from period 68 the overdrive
+* steps down from top to bottom times near in 9 geometric steps, one a
+* period, its sign turning each time.
+.param sweep_end = {67*period + 0.2n}
+.param top       = 2.6
+.param bottom    = 0.7
 
 *-----------------------------------------------------------------------------
 * Supplies and bias
@@ -52,22 +53,21 @@ Rclock clock_src clk 50
 *-----------------------------------------------------------------------------
 * Differential input through the preamp output resistance
 *-----------------------------------------------------------------------------
-* Each level starts 0.8 ns before its rising clock edge, and the sign turns
-* every period. The sweep runs +near, -near, +far, -far over and over.
-.func rung(k) {search ? near*high*pow(low/high, k/11) : 0}
-.func at(k) {(warm + 2*k)*period + 0.2n}
-Vsign sign 0 PULSE(1 -1 {period + 0.2n} {edge} {edge} {period - edge} {2*period})
-Vband band 0 PULSE({search ? 0 : near} {search ? 0 : far} {2*period + 0.2n} {edge} {edge} {2*period - edge} {4*period})
-Vstair stair 0 PWL(0 {rung(0)}
-+ {at(1)} {rung(0)} {at(1) + edge} {rung(1)}    {at(2)} {rung(1)} {at(2) + edge} {rung(2)}
-+ {at(3)} {rung(2)} {at(3) + edge} {rung(3)}    {at(4)} {rung(3)} {at(4) + edge} {rung(4)}
-+ {at(5)} {rung(4)} {at(5) + edge} {rung(5)}    {at(6)} {rung(5)} {at(6) + edge} {rung(6)}
-+ {at(7)} {rung(6)} {at(7) + edge} {rung(7)}    {at(8)} {rung(7)} {at(8) + edge} {rung(8)}
-+ {at(9)} {rung(8)} {at(9) + edge} {rung(9)}    {at(10)} {rung(9)} {at(10) + edge} {rung(10)}
-+ {at(11)} {rung(10)} {at(11) + edge} {rung(11)})
+* Each level starts 0.8 ns before its rising clock edge.
+.func rung(j) {near*top*pow(bottom/top, j/9)}
+.func at(j) {(68 + j)*period + 0.2n}
+Vsign  sign  0 PULSE(1 -1 {period + 0.2n} {edge} {edge} {period - edge} {2*period})
+Vband  band  0 PULSE({near} {far} {period + 0.2n} {edge} {edge} {2*period - edge} {4*period})
+Vsweep sweep 0 PWL(0 1 {sweep_end} 1 {sweep_end + edge} 0)
+Vstair stair 0 PWL(0 0 {sweep_end} 0 {sweep_end + edge} {rung(0)}
++ {at(1)} {rung(0)} {at(1) + edge} {rung(1)}      {at(2)} {rung(1)} {at(2) + edge} {rung(2)}
++ {at(3)} {rung(2)} {at(3) + edge} {rung(3)}      {at(4)} {rung(3)} {at(4) + edge} {rung(4)}
++ {at(5)} {rung(4)} {at(5) + edge} {rung(5)}      {at(6)} {rung(5)} {at(6) + edge} {rung(6)}
++ {at(7)} {rung(6)} {at(7) + edge} {rung(7)}      {at(8)} {rung(7)} {at(8) + edge} {rung(8)}
++ {at(9)} {rung(8)} {at(9) + edge} {rung(9)})
 
-Binp inp_src 0 V = {vcm} + v(sign)*(v(band) + v(stair))/2
-Binn inn_src 0 V = {vcm} - v(sign)*(v(band) + v(stair))/2
+Binp inp_src 0 V = {vcm} + v(sign)*(v(band)*v(sweep) + v(stair))/2
+Binn inn_src 0 V = {vcm} - v(sign)*(v(band)*v(sweep) + v(stair))/2
 Rinp inp_src inp 5k
 Rinn inn_src inn 5k
 Xwire_inp inp 0 cparasitic c=3f
@@ -78,7 +78,7 @@ Xwire_inn inn 0 cparasitic c=3f
 *-----------------------------------------------------------------------------
 Xlatch inp inn clk clki latp latn vdda 0 duras_latch
 Xsr    latp latn bit vdda 0 duras_srlatch
-Xclki  clki_next clki vddd 0 sg13g2_buf_1
+Xclki  clki_next clki vddd 0 sg13g2_buf_1                       $ the logic's clock buffer
 Xwire_latp latp 0 cparasitic c=2f
 Xwire_latn latn 0 cparasitic c=2f
 Xwire_bit  bit  0 cparasitic c=5f
@@ -93,25 +93,21 @@ Xslow slow_next slow vddd 0 sg13g2_buf_1
 *-----------------------------------------------------------------------------
 * Delay code
 *-----------------------------------------------------------------------------
-* The code changes 0.2 ns after each falling clock edge. Period 0 carries
-* code 63, so every unit has been switched once, and periods 1 to warm - 1
-* carry code 0, or 32 in the search. The select inverters keep the units off
-* the pins, so 2 kOhm stands in for each logic buffer.
+* The code changes 0.2 ns after each falling clock edge. The select inverters
+* keep the units off the pins, so 2 kOhm stands in for each logic buffer.
 .func count(k) {period*2**k}
-.param start = {warm*period + 0.2n}
-Vfirst first 0 PULSE(0 {vdd} 0.2n {edge} {edge} {period-edge} {1000*period})
-Vcount0 count0 0 PULSE(0 {search ? 0 : vdd}   {start+count(0)} {edge} {edge} {count(0)-edge} {2*count(0)})
-Vcount1 count1 0 PULSE(0 {search ? 0 : vdd}   {start+count(1)} {edge} {edge} {count(1)-edge} {2*count(1)})
-Vcount2 count2 0 PULSE(0 {search ? 0 : vdd}   {start+count(2)} {edge} {edge} {count(2)-edge} {2*count(2)})
-Vcount3 count3 0 PULSE(0 {search ? 0 : vdd}   {start+count(3)} {edge} {edge} {count(3)-edge} {2*count(3)})
-Vcount4 count4 0 PULSE(0 {search ? 0 : vdd}   {start+count(4)} {edge} {edge} {count(4)-edge} {2*count(4)})
-Vcount5 count5 0 PULSE({search ? vdd : 0} {vdd} {start+count(5)} {edge} {edge} {count(5)-edge} {2*count(5)})
-Bcode0 code0 0 V = max(v(count0), v(first))
-Bcode1 code1 0 V = max(v(count1), v(first))
-Bcode2 code2 0 V = max(v(count2), v(first))
-Bcode3 code3 0 V = max(v(count3), v(first))
-Bcode4 code4 0 V = max(v(count4), v(first))
-Bcode5 code5 0 V = max(v(count5), v(first))
+Vcount0 count0 0 PULSE(0 {vdd} {3*period + 0.2n + count(0)} {edge} {edge} {count(0) - edge} {2*count(0)})
+Vcount1 count1 0 PULSE(0 {vdd} {3*period + 0.2n + count(1)} {edge} {edge} {count(1) - edge} {2*count(1)})
+Vcount2 count2 0 PULSE(0 {vdd} {3*period + 0.2n + count(2)} {edge} {edge} {count(2) - edge} {2*count(2)})
+Vcount3 count3 0 PULSE(0 {vdd} {3*period + 0.2n + count(3)} {edge} {edge} {count(3) - edge} {2*count(3)})
+Vcount4 count4 0 PULSE(0 {vdd} {3*period + 0.2n + count(4)} {edge} {edge} {count(4) - edge} {2*count(4)})
+Vcount5 count5 0 PULSE(0 {vdd} {3*period + 0.2n + count(5)} {edge} {edge} {count(5) - edge} {2*count(5)})
+Bcode0 code0 0 V = v(count0)*v(sweep)
+Bcode1 code1 0 V = v(count1)*v(sweep)
+Bcode2 code2 0 V = v(count2)*v(sweep)
+Bcode3 code3 0 V = v(count3)*v(sweep)
+Bcode4 code4 0 V = v(count4)*v(sweep)
+Bcode5 code5 0 V = v(count5)*v(sweep) + {vdd}*(1 - v(sweep))
 Rdrive0 code0 dly0 2k
 Rdrive1 code1 dly1 2k
 Rdrive2 code2 dly2 2k
@@ -119,25 +115,29 @@ Rdrive3 code3 dly3 2k
 Rdrive4 code4 dly4 2k
 Rdrive5 code5 dly5 2k
 
-.save v(vdda) v(clk) v(clki) v(xdet.clock) v(latp) v(latn) v(slow) i(vdetect)
+.save v(vdda) v(clki) v(xdet.clock) v(latp) v(latn) v(slow) i(vdetect)
 
 *-----------------------------------------------------------------------------
 * Runs and figures
 *-----------------------------------------------------------------------------
 .control
-* code sweep, one code a period
-tran 10p 137n
+* Delays run from clki to the detector's clock node, decisions from clki to
+* the first latch output crossing mid-supply. A 5 ps step moved the code
+* steps by under 0.05 ps.
+tran 10p 157n
 let supply = v(vdda)[0]
 let half = supply/2
 let lower = (v(latp) + v(latn) - abs(v(latp) - v(latn)))/2
+let missing = 0
+
+* code sweep
 let delays = vector(64)
 let decisions = vector(64)
 let flags = vector(64)
-let missing = 0
 let n = 0
 while n lt 64
-  let from = n*2n + 8.5n
-  let at = n*2n + 10.9n
+  let from = n*2n + 6.5n
+  let at = n*2n + 8.9n
   let d = -1
   let t = -1
   let flag = -1
@@ -153,17 +153,16 @@ while n lt 64
   let n = n + 1
 end
 
-* The near level runs in codes 0 and 1 of every four, the far one in 2 and 3.
+* band edges and the largest step against their spread, the near level in
+* codes 0 and 1 of every four
 let index = vector(64)
 let near = (index - 4*floor(index/4)) lt 2
 let far = 1 - near
 let band_low = vecmin(decisions + near)
 let band_high = vecmax(decisions*near)
-let near_time = 2*mean(decisions*near)
-let far_time = 2*mean(decisions*far)
 
 let current = 0
-meas tran current avg i(vdetect) from=8.2n to=136.2n
+meas tran current avg i(vdetect) from=6.2n to=134.2n
 let steps = delays[1,63] - delays[0,62]
 let delay_min_ps = delays[0]*1e12
 let delay_max_ps = delays[63]*1e12
@@ -172,9 +171,8 @@ let step_max_ps = vecmax(steps)*1e12
 let step_min_ps = vecmin(steps)*1e12
 let band_low_ps = band_low*1e12
 let band_high_ps = band_high*1e12
+let step_ratio = step_max_ps/(band_high_ps - band_low_ps)
 let power_uw = -current*supply*1e6
-let steps_ps = steps*1e12
-echo STEPS $&steps_ps
 if missing eq 0
   echo delay_min_ps = $&delay_min_ps
   echo delay_max_ps = $&delay_max_ps
@@ -183,19 +181,16 @@ if missing eq 0
   echo step_min_ps = $&step_min_ps
   echo band_low_ps = $&band_low_ps
   echo band_high_ps = $&band_high_ps
+  echo step_ratio = $&step_ratio
   echo power_uw = $&power_uw
 else
   echo error: a delayed clock edge, a decision or a flag was not found in the sweep
 end
 
-* Threshold estimate from the sweep: each level's flag turns off where the
-* threshold passes its decision time. Codes flagged at one level and not at
-* the next are averaged, so a polarity skew only blurs the estimate.
-let offsets = vector(2)*0
-let found = vector(2)*0
-let levels = vector(2)
-let levels[0] = near_time
-let levels[1] = far_time
+* Each level's flag turns off once, at the code where the threshold passes
+* its decision time, taken midway between the last code flagged and the
+* first that was not. The far and near codes bound the data band.
+let edges = vector(2)*0 - 1
 let k = 0
 while k lt 2
   let member = near
@@ -204,103 +199,54 @@ while k lt 2
   end
   let last_flagged = vecmax((index + 1)*member*flags) - 1
   let first_passed = vecmin(index + 100*(1 - member*(1 - flags)))
-  if last_flagged ge 0 and first_passed lt 64
-    let code = (last_flagged + first_passed)/2
-    let i = floor(min(code, 62))
-    let offsets[k] = levels[k] - delays[i] - (code - i)*(delays[i + 1] - delays[i])
-    let found[k] = 1
+  if last_flagged ge 0 and first_passed lt 64 and last_flagged lt first_passed
+    let edges[k] = (last_flagged + first_passed)/2
   end
   let k = k + 1
 end
-
-* The search spans 10 ps either side of the estimate, with overdrive taken
-* from the decision times of the two levels, which are 2.4 apart.
-set search_ok = 0
-if missing eq 0 and found[0] + found[1] gt 0
-  set search_ok = 1
-  let estimate = delays[32] + (offsets[0]*found[0] + offsets[1]*found[1])/(found[0] + found[1])
-  let tau = (near_time - far_time)/ln(2.4)
-  let high = min(exp((near_time - estimate + 10p)/tau), 12)
-  let low = max(exp((near_time - estimate - 10p)/tau), 0.01)
-  let centre = delays[32]
-  set half = $&half
-  set centre = $&centre
-  alterparam search = 1
-  alterparam high = $&high
-  alterparam low = $&low
-  reset
-  tran 10p 57n
-  let lower = (v(latp) + v(latn) - abs(v(latp) - v(latn)))/2
-  let passed = vector(2)*0
-  let flagged = vector(2)*0 + 1
-  let n = 4
-  while n lt 28
-    let from = n*2n + 0.5n
-    let at = n*2n + 2.9n
-    let t = -1
-    let flag = -1
-    meas tran t trig v(clki) val=$half rise=1 td=$&from targ lower val=$half fall=1 td=$&from
-    meas tran flag find v(slow) at=$&at
-    if t lt 0 or flag lt -0.5
-      set search_ok = 0
-    end
-    let polarity = n - 2*floor(n/2)
-    if flag gt $half
-      let flagged[polarity] = min(flagged[polarity], t)
-    else
-      let passed[polarity] = max(passed[polarity], t)
-    end
-    let n = n + 1
-  end
-
-  * At each polarity the threshold lies between the slowest decision that was
-  * not flagged and the fastest that was, and the two must not overlap.
-  if passed[0] eq 0 or passed[1] eq 0 or flagged[0] eq 1 or flagged[1] eq 1
-    set search_ok = 0
-  end
-  if passed[0] ge flagged[0] or passed[1] ge flagged[1]
-    set search_ok = 0
-  end
-  let threshold = (passed[0] + flagged[0] + passed[1] + flagged[1])/4
-  let threshold_ps = threshold*1e12
-  let threshold_offset_ps = (threshold - $centre)*1e12
-  let threshold_skew_ps = (passed[0] + flagged[0] - passed[1] - flagged[1])*0.5e12
-  set threshold = $&threshold
+let code_band_low = edges[1]
+let code_band_high = edges[0]
+if missing eq 0 and edges[0] ge 0 and edges[1] ge 0
+  echo code_band_low = $&code_band_low
+  echo code_band_high = $&code_band_high
+else
+  echo error: the data band lies outside the code range
 end
-if $search_ok gt 0
+
+* Threshold at code 32: it lies between the slowest decision that was not
+* flagged and the fastest that was, and the two must not overlap.
+let centre = 0
+let passed = 0
+let flagged = 1
+let lost = 0
+let n = 68
+while n lt 78
+  let from = n*2n + 0.5n
+  let at = n*2n + 2.9n
+  let d = -1
+  let t = -1
+  let flag = -1
+  meas tran d trig v(clki) val=$&half rise=1 td=$&from targ v(xdet.clock) val=$&half rise=1 td=$&from
+  meas tran t trig v(clki) val=$&half rise=1 td=$&from targ lower val=$&half fall=1 td=$&from
+  meas tran flag find v(slow) at=$&at
+  if d lt 0 or t lt 0 or flag lt -0.5
+    let lost = lost + 1
+  end
+  let centre = centre + d/10
+  if flag gt half
+    let flagged = min(flagged, t)
+  else
+    let passed = max(passed, t)
+  end
+  let n = n + 1
+end
+let threshold_ps = (passed + flagged)*0.5e12
+let threshold_offset_ps = threshold_ps - centre*1e12
+if lost eq 0 and passed gt 0 and flagged lt 1 and passed lt flagged
   echo threshold_ps = $&threshold_ps
   echo threshold_offset_ps = $&threshold_offset_ps
-  echo threshold_skew_ps = $&threshold_skew_ps
 else
-  echo error: no single flag change at each polarity at code 32
-end
-
-* codes at which the threshold meets the band edges, on the sweep's plot
-if $search_ok gt 0
-  setplot tran1
-  let edges = vector(2)
-  let edges[0] = band_low - $threshold + delays[32]
-  let edges[1] = band_high - $threshold + delays[32]
-  let codes = vector(2)*0 - 1
-  let k = 0
-  while k lt 2
-    let n = 0
-    while n lt 63
-      if delays[n] le edges[k] and delays[n + 1] gt edges[k]
-        let codes[k] = n + (edges[k] - delays[n])/(delays[n + 1] - delays[n])
-      end
-      let n = n + 1
-    end
-    let k = k + 1
-  end
-  let code_band_low = codes[0]
-  let code_band_high = codes[1]
-  if codes[0] ge 0 and codes[1] ge 0
-    echo code_band_low = $&code_band_low
-    echo code_band_high = $&code_band_high
-  else
-    echo error: the data band lies outside the code range
-  end
+  echo error: no single flag change at code 32
 end
 .endc
 

@@ -6,11 +6,11 @@
 * Load unit
 *-----------------------------------------------------------------------------
 * A selected unit holds its plate at vdda and loads the ramp. The bottom
-* plate faces the ramp, because the kit's top-plate resistor, repeated 63
-* times on one node, stalls ngspice.
+* plate faces the ramp, because the kit's top-plate resistor, repeated on
+* one node dozens of times, stalls ngspice.
 .subckt duras_detector_unit ramp plate select vdda
-Xswitch plate select vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ a few ps against the unit
-Xload   plate ramp cap_cmim w=1.14u l=1.14u                                                          $ minimum MIM, 2.1 fF
+Xswitch     plate     select   vdda      vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ a few ps against the unit
+Xload       plate     ramp     cap_cmim w=1.14u l=1.14u                                                                $ minimum MIM, 2.1 fF
 .ends duras_detector_unit
 
 .subckt duras_detector latp latn clki idly dly0 dly1 dly2 dly3 dly4 dly5 slow vdda vss
@@ -20,188 +20,187 @@ Xload   plate ramp cap_cmim w=1.14u l=1.14u                                     
 *-----------------------------------------------------------------------------
 * The starving device is 0.5u fingers of the diode at the same length, so
 * the 4 uA mirrors by finger count.
-Xdiode idly idly vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ one finger of the starving device
+Xdiode      idly      idly     vss       vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ one finger of the starving device
 
 *-----------------------------------------------------------------------------
 * Ramp
 *-----------------------------------------------------------------------------
-Xramp_p    ramp      clki vdda      vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ restores the full load within the low phase
-Xramp_n    ramp      clki ramp_tail vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ switch, well above the starved current
-Xramp_tail ramp_tail idly vss       vss  sg13_lv_nmos w=38.5u l=0.5u ng=77 as=7.43p ad=7.34p ps=68.8u pd=67u $ 77 fingers, 308 uA, sets the step
+Xramp_p     ramp      clki     vdda      vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ recharges the full load within the low phase
+Xramp_n     ramp      clki     ramp_tail vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ switch, well above the starved current
+Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=42.5u l=0.5u ng=85 as=8.2p ad=8.1p ps=76u pd=74u          $ 85 fingers, 340 uA, sets the step
 
 * select drivers and plate followers
-* The units of one bit share a plate in groups of up to eight. A deselected
-* plate follows the ramp through its PMOS, so it carries no charge from one
-* cycle to the next and no junction clamps it. Every driver and follower is
-* one unit finger per load unit, so each bit couples to its lines exactly
-* as its units add up. More than eight top plates on one node stall ngspice
-* as on the ramp.
-Xselect0_p  select0 dly0    vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xselect0_n  select0 dly0    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xtie0_p     tie0    select0 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xtie0_n     tie0    select0 vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xfollow0    plate0   tie0    ramp vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xselect1_p  select1 dly1    vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-Xselect1_n  select1 dly1    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-Xtie1_p     tie1    select1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-Xtie1_n     tie1    select1 vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-Xfollow1    plate1   tie1    ramp vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-Xselect2_p  select2 dly2    vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-Xselect2_n  select2 dly2    vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-Xtie2_p     tie2    select2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-Xtie2_n     tie2    select2 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-Xfollow2    plate2   tie2    ramp vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-Xselect3_p  select3 dly3    vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xselect3_n  select3 dly3    vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xtie3_p     tie3    select3 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xtie3_n     tie3    select3 vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xfollow3    plate3   tie3    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xselect4_p  select4 dly4    vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-Xselect4_n  select4 dly4    vss  vss  sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-Xtie4_p     tie4    select4 vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-Xtie4_n     tie4    select4 vss  vss  sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-Xfollow4a   plate4a  tie4    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xfollow4b   plate4b  tie4    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xselect5_p  select5 dly5    vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-Xselect5_n  select5 dly5    vss  vss  sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-Xtie5_p     tie5    select5 vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-Xtie5_n     tie5    select5 vss  vss  sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
-Xfollow5a   plate5a  tie5    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xfollow5b   plate5b  tie5    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xfollow5c   plate5c  tie5    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-Xfollow5d   plate5d  tie5    ramp vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+* The units of one bit share a plate, in groups of eight at most for the
+* same reason as the bottom plates. A deselected plate follows the ramp
+* through its PMOS, so it carries no charge from one cycle to the next and
+* the operating point is defined. Every driver and follower has one unit
+* finger per load unit, so each bit's lines couple to it as its units add up.
+Xselect0_p  select0   dly0     vdda      vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xselect0_n  select0   dly0     vss       vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xtie0_p     tie0      select0  vdda      vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xtie0_n     tie0      select0  vss       vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xfollow0    plate0    tie0     ramp      vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xselect1_p  select1   dly1     vdda      vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+Xselect1_n  select1   dly1     vss       vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+Xtie1_p     tie1      select1  vdda      vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+Xtie1_n     tie1      select1  vss       vss  sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+Xfollow1    plate1    tie1     ramp      vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+Xselect2_p  select2   dly2     vdda      vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+Xselect2_n  select2   dly2     vss       vss  sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+Xtie2_p     tie2      select2  vdda      vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+Xtie2_n     tie2      select2  vss       vss  sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+Xfollow2    plate2    tie2     ramp      vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+Xselect3_p  select3   dly3     vdda      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xselect3_n  select3   dly3     vss       vss  sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xtie3_p     tie3      select3  vdda      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xtie3_n     tie3      select3  vss       vss  sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xfollow3    plate3    tie3     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xselect4_p  select4   dly4     vdda      vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+Xselect4_n  select4   dly4     vss       vss  sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+Xtie4_p     tie4      select4  vdda      vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+Xtie4_n     tie4      select4  vss       vss  sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+Xfollow4a   plate4a   tie4     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xfollow4b   plate4b   tie4     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xselect5_p  select5   dly5     vdda      vdda sg13_lv_pmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+Xselect5_n  select5   dly5     vss       vss  sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+Xtie5_p     tie5      select5  vdda      vdda sg13_lv_pmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+Xtie5_n     tie5      select5  vss       vss  sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u
+Xfollow5a   plate5a   tie5     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xfollow5b   plate5b   tie5     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xfollow5c   plate5c   tie5     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+Xfollow5d   plate5d   tie5     ramp      vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
 
 * code loads, 2^k units for bit k
-Xbit0    ramp plate0  select0 vdda duras_detector_unit
-Xbit1_1  ramp plate1  select1 vdda duras_detector_unit
-Xbit1_2  ramp plate1  select1 vdda duras_detector_unit
-Xbit2_1  ramp plate2  select2 vdda duras_detector_unit
-Xbit2_2  ramp plate2  select2 vdda duras_detector_unit
-Xbit2_3  ramp plate2  select2 vdda duras_detector_unit
-Xbit2_4  ramp plate2  select2 vdda duras_detector_unit
-Xbit3_1  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_2  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_3  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_4  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_5  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_6  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_7  ramp plate3  select3 vdda duras_detector_unit
-Xbit3_8  ramp plate3  select3 vdda duras_detector_unit
-Xbit4_1  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_2  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_3  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_4  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_5  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_6  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_7  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_8  ramp plate4a select4 vdda duras_detector_unit
-Xbit4_9  ramp plate4b select4 vdda duras_detector_unit
-Xbit4_10 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_11 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_12 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_13 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_14 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_15 ramp plate4b select4 vdda duras_detector_unit
-Xbit4_16 ramp plate4b select4 vdda duras_detector_unit
-Xbit5_1  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_2  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_3  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_4  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_5  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_6  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_7  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_8  ramp plate5a select5 vdda duras_detector_unit
-Xbit5_9  ramp plate5b select5 vdda duras_detector_unit
-Xbit5_10 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_11 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_12 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_13 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_14 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_15 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_16 ramp plate5b select5 vdda duras_detector_unit
-Xbit5_17 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_18 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_19 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_20 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_21 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_22 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_23 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_24 ramp plate5c select5 vdda duras_detector_unit
-Xbit5_25 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_26 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_27 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_28 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_29 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_30 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_31 ramp plate5d select5 vdda duras_detector_unit
-Xbit5_32 ramp plate5d select5 vdda duras_detector_unit
+Xbit0     ramp plate0  select0 vdda duras_detector_unit
+Xbit1_1   ramp plate1  select1 vdda duras_detector_unit
+Xbit1_2   ramp plate1  select1 vdda duras_detector_unit
+Xbit2_1   ramp plate2  select2 vdda duras_detector_unit
+Xbit2_2   ramp plate2  select2 vdda duras_detector_unit
+Xbit2_3   ramp plate2  select2 vdda duras_detector_unit
+Xbit2_4   ramp plate2  select2 vdda duras_detector_unit
+Xbit3_1   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_2   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_3   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_4   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_5   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_6   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_7   ramp plate3  select3 vdda duras_detector_unit
+Xbit3_8   ramp plate3  select3 vdda duras_detector_unit
+Xbit4_1   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_2   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_3   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_4   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_5   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_6   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_7   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_8   ramp plate4a select4 vdda duras_detector_unit
+Xbit4_9   ramp plate4b select4 vdda duras_detector_unit
+Xbit4_10  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_11  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_12  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_13  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_14  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_15  ramp plate4b select4 vdda duras_detector_unit
+Xbit4_16  ramp plate4b select4 vdda duras_detector_unit
+Xbit5_1   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_2   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_3   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_4   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_5   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_6   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_7   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_8   ramp plate5a select5 vdda duras_detector_unit
+Xbit5_9   ramp plate5b select5 vdda duras_detector_unit
+Xbit5_10  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_11  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_12  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_13  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_14  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_15  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_16  ramp plate5b select5 vdda duras_detector_unit
+Xbit5_17  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_18  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_19  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_20  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_21  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_22  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_23  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_24  ramp plate5c select5 vdda duras_detector_unit
+Xbit5_25  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_26  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_27  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_28  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_29  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_30  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_31  ramp plate5d select5 vdda duras_detector_unit
+Xbit5_32  ramp plate5d select5 vdda duras_detector_unit
 
 * sampling clock
-Xclock_p clock ramp vdda vdda sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-Xclock_n clock ramp vss  vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+Xclock_p    clock     ramp     vdda      vdda sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u        $ sharp edge from the slow ramp
+Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 *-----------------------------------------------------------------------------
 * Done detection
 *-----------------------------------------------------------------------------
-* Each latch output has its own inverter with a weak pull-up, so it trips
-* well below mid-supply. A latch hovering at its metastable level then reads
-* as busy, and neither output loads the other.
-Xseen_p_p seen_p latp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak, trips near 0.45 V
-Xseen_p_n seen_p latp vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-Xseen_n_p seen_n latn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak, trips near 0.45 V
-Xseen_n_n seen_n latn vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* A side is seen as done when its output falls a PMOS threshold below the
+* other. A latch hovering at its metastable level has equal outputs and
+* reads as busy at any common mode, which a gate with a fixed threshold
+* cannot promise at the slow corner.
+Xseen_p_p   seen_p    latp     latn      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ on once latp is a threshold below latn
+Xseen_p_n   seen_p    latp     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ holds seen_p low until latp falls
+Xseen_n_p   seen_n    latn     latp      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ on once latn is a threshold below latp
+Xseen_n_n   seen_n    latn     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ holds seen_n low until latn falls
 
-* busy, NOR2 with both stack orders in parallel so the inputs load alike
-Xbusy_n1 busy  seen_p vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_n2 busy  seen_n vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p1 busy  seen_p stack1 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p2 stack1 seen_n vdda  vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p3 busy  seen_n stack2 vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p4 stack2 seen_p vdda  vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* busy, NOR2 with both stack orders so the inputs load alike
+Xbusy_n1    busy      seen_p   vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ fast falling edge on a decision
+Xbusy_n2    busy      seen_n   vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbusy_p1    busy      seen_p   stack1    vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbusy_p2    stack1    seen_n   vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbusy_p3    busy      seen_n   stack2    vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xbusy_p4    stack2    seen_p   vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *-----------------------------------------------------------------------------
 * Flip-flop
 *-----------------------------------------------------------------------------
-* True single-phase flip-flop on the rising sample edge. The third stage
-* floats while the clock is low, so a weak keeper holds it. The buffer keeps
-* the flip-flop's switching off the clock node that sets the delay, and its
-* four stages put the code range's centre on the data at every corner.
-Xsample_a_p sample_a clock    vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsample_a_n sample_a clock    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_b_p sample_b sample_a vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsample_b_n sample_b sample_a vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_c_p sample_c sample_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsample_c_n sample_c sample_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_p   sample   sample_c vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xsample_n   sample   sample_c vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sample buffer
+* The buffer keeps the flip-flop's switching off the clock node, so the
+* delay does not depend on the flag.
+Xsample_b_p sample_b  clock    vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xsample_b_n sample_b  clock    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsample_c   sample_b  vss      cap_cmim w=2u l=2u                                                                      $ 6.3 fF, centres the data band on code 32
+Xsample_p   sample    sample_b vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ drives four clock gates
+Xsample_n   sample    sample_b vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-Xhold_p hold busy vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u         $ the decided edge rises through this stack
-Xfirst_p first sample hold vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xfirst_n first busy vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsecond_p second sample vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsecond_n1 second first evaluate vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsecond_n2 evaluate sample vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_p third second vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_n1 third sample pass vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_n2 pass second vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* true single-phase flip-flop
+* The third stage floats while the sample clock is low, so a weak keeper
+* holds it.
+Xhold_p     hold      busy     vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ the decided edge rises through this stack
+Xfirst_p    first     sample   hold      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xfirst_n    first     busy     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsecond_p   second    sample   vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xsecond_n1  second    first    evaluate  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xsecond_n2  evaluate  sample   vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xthird_p    third     second   vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xthird_n1   third     sample   pass      vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xthird_n2   pass      second   vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * keeper and output
-Xsampled_p sampled third vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsampled_n sampled third vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xkeep_p third sampled vdda vdda sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ weak, long
-Xkeep_n third sampled vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ weak, long
-Xslow_p slow third vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xslow_n slow third vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsampled_p  sampled   third    vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsampled_n  sampled   third    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_p     third     sampled  vdda      vdda sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ weak, long
+Xkeep_n     third     sampled  vss       vss  sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ weak, long
+Xslow_p     slow      third    vdda      vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ one standard-cell input and a route
+Xslow_n     slow      third    vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *-----------------------------------------------------------------------------
 * Wire loads
 *-----------------------------------------------------------------------------
-Xwire_idly    idly      vss cparasitic c=5f
-Xwire_clki    clki      vss cparasitic c=2f
-Xwire_ramp    ramp      vss cparasitic c=5f
-Xwire_clock   clock     vss cparasitic c=1f
-Xwire_sample  sample    vss cparasitic c=2f
-Xwire_busy    busy      vss cparasitic c=1f
-Xwire_slow    slow      vss cparasitic c=5f
+Xwire_idly   idly   vss cparasitic c=5f
+Xwire_clki   clki   vss cparasitic c=2f
+Xwire_ramp   ramp   vss cparasitic c=5f
+Xwire_clock  clock  vss cparasitic c=1f
+Xwire_sample sample vss cparasitic c=2f
+Xwire_busy   busy   vss cparasitic c=1f
+Xwire_slow   slow   vss cparasitic c=5f
 
 .ends duras_detector

@@ -54,7 +54,21 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 5 Decision-time detector
 ------------------------
 
-5.1 The first cut of duras_detector was left unfinished. Its bench at typical stops with "no single slow flip found at code 32": the sweep of the latch edge time around the delayed clock did not show one clean change of the slow flag. The cause has not been found yet.
+5.1 The first cut of duras_detector was left unfinished, and its bench stopped with "no single slow flip found at code 32". In the bench's control block `let state = level > $half` is an output redirect, which wrote a file named 0.6 and left state unset, so the threshold search never worked. The bench now writes gt, lt, ge, le and eq.
+
+5.2 The delay was not monotonic (one step of -1.5 ps at fast) and its largest step was 11 ps at slow. The binary load caps grew by the square root of two per side, so the MSB was not 32 LSBs, and the switch junctions shared diffusion unequally. Every bit is now 2^k identical units, each a minimum cap_cmim and its own switch, placed as separate instances.
+
+5.3 Many cap_cmim top plates on one node stalled ngspice with "timestep too small", through the kit's series resistor on the top plate. The bottom plates face the ramp, and at most eight top plates share a node.
+
+5.4 Floating deselected plates made the operating point fail with NaN at slow and carried about 0.5 ps of history per 32 units. A follower PMOS ties each deselected group of plates to the ramp.
+
+5.5 The NAND done gate took about 130 ps, and its 0.49 V threshold equalled the latch's metastable level at slow. Each latch output is now judged against the other output, so a metastable latch reads as busy.
+
+5.6 The flip-flop loaded the delayed clock, so the measured delay moved with the flag by about 0.4 ps. A two-stage sample buffer separates them.
+
+5.7 An ideal 10 uA into iref had no compliance, and the operating point failed at slow. The bench feeds iref through a PMOS mirror, as the slice benches do.
+
+5.8 Each ramp discharge kicks idly up by about 55 mV and the delay drifts 2.3 ps after the operating point, so the bench settles three periods before it measures. In the bench, a vector named slow shadowed the node slow inside v(slow), and was renamed.
 
 6 Calibration logic
 -------------------
