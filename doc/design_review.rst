@@ -69,7 +69,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - major
      - The residual bench took 87 of 136 CPU minutes.
      - One device per DAC bit, forced codes, short search runs.
-     - CI wall time and bench minutes in the datasheet notes (doc/ci_time.rst).
+     - CI wall time and the minutes of each bench at one corner, in the CI time record (section 2): lock takes about 9 minutes a corner, three times its estimate.
    * - R12
      - minor
      - A lock that never rises could print a stale lock_bits.
