@@ -163,5 +163,5 @@ Four further cases came from reading the plan against the specification. Each is
      - Listed in signoff/pending under the layout entries.
    * - 4
      - The delay servo cannot reach its operating point at the corners in time for lock.
-     - Partly wrong. A multi-code jump overshoots the data band (R17), so the servo moves one step a bit. The detector's span is set from the latch's decision times at all corners. Whether lock comes in time at slow and fast is decided by the lock bench at every corner.
-     - lock_time at every corner in CI, with its figures in signoff/pending where unmet.
+     - Wrong on the schematic. A multi-code jump overshoots the data band (R17), so the servo moves one step a bit, and the detector's span is set from the latch's decision times at every corner: the data band lies at codes 26 to 40 at typical, 18 to 34 at slow and 30 to 44 at fast, against a reset code of 32. In the CI run the slice locked within 68, 89 and 66 bits at tt, slow and fast.
+     - lock_time at every corner, and the detector bench's code band at every corner.
