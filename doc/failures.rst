@@ -95,3 +95,18 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 7.4 A .save line in a deck limits every later analysis to its vectors, so the DC null of the replica found no output. The replica's DC nulls run in a deck of their own.
 
 7.5 The first lock run took 15 minutes of CPU at typical. Of that, about 30 % was the null replica evaluated at zero supply during the transient, and reltol=1e-4 rejected one time point in six. The lock bench became a command bench whose replica runs apart from the transient, and its transient uses reltol=1e-3.
+
+8 Residual bench
+----------------
+
+8.1 The detector's dynamic flip-flop stage leaves slow between the rails at a flag edge, and a strict read failed two mismatch samples of the first run. The search reads its outputs against half the supply and counts the reads near mid-rail.
+
+8.2 The detector bias node idly takes about ten bits to settle after the operating point, so the delay drifted from 220 to 225.6 ps and the bisection runs disagreed with the staircase by more than 0.1 mV. The first search run warms up three bit pairs, and every later run starts idly at the value where the first run ended.
+
+8.3 The cold operating point of the slice needed gmin stepping in every search run. Later runs reuse the first run's operating point as nodesets.
+
+8.4 A mismatch sample draws its devices in netlist order, so the calibration and the search decks carried different draws for the slice until the reference was placed ahead of the slice in both. The bench compares the draws of the four input-pair devices between the decks and fails when they differ.
+
+8.5 The searches stay at reltol=1e-4, because 1e-3 moved the detector balance by 0.31 mV at typical (1.375 against 1.687 mV). Across 1e-3, 1e-4, 1e-5 and a 2 ps step cap, single flag edges scatter by about 0.5 mV, so the detector balance carries about 0.3 mV of numerical scatter.
+
+8.6 Under mismatch the detector's own balance moves away from the decision balance, and the loop settles on the detector's point. Sample 7 of the development run froze at code 0 with its decision balance at 5.5 mV and its detector balance at 1.4 mV, a residual of 5.4 mV. This is the risk named in the plan's residual budget and is not repaired yet.
