@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+from waves import logic_steps
 
 from duras.decoder import (WaveformError, count_errors, first_rise, logic_levels,
                            read_wrdata, trim_codes)
@@ -14,13 +15,8 @@ SUPPLY = 1.2
 RECORD = LockRecord("test", bit_time=2e-9, channel_speed=1)
 
 
-def steps(time, edges, levels):
-    """Logic wave that takes levels[k] from edges[k] on, with 20 ps ramps."""
-    wave = np.full_like(time, levels[0] * SUPPLY)
-    for edge, previous, level in zip(edges[1:], levels[:-1], levels[1:]):
-        ramp = np.clip((time - edge) / 20e-12, 0, 1)
-        wave = np.where(time >= edge, (previous + (level - previous) * ramp) * SUPPLY, wave)
-    return wave
+def steps(time, starts, values):
+    return logic_steps(time, starts, values, SUPPLY)
 
 
 def slice_waves(record, lock_bit=None, flipped=(), code=0, lock_value=1):

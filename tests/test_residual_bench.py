@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+from waves import logic_steps
 
 from duras.decoder import WaveformError
 from duras.residual import SQUARE, Observation
@@ -20,12 +21,7 @@ RECORD = LockRecord("test", bit_time=2e-9, channel_speed=1)
 
 
 def held(time, starts, values):
-    """Logic wave holding values[k] from starts[k], with 20 ps ramps."""
-    wave = np.full_like(time, values[0] * SUPPLY)
-    for start, previous, value in zip(starts[1:], values[:-1], values[1:]):
-        ramp = np.clip((time - start) / 20e-12, 0, 1)
-        wave = np.where(time >= start, (previous + (value - previous) * ramp) * SUPPLY, wave)
-    return wave
+    return logic_steps(time, starts, values, SUPPLY)
 
 
 class Sampler:
