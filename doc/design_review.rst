@@ -58,8 +58,8 @@ The plan was reviewed before design work by reading the requirements and the pla
    * - R9
      - major
      - A plain bisection of the flag difference has no sign change.
-     - Decision balance first, then the flag edges within 30 mV of it (duras/residual.py).
-     - tests/test_residual.py, with known offsets of both signs, unequal thresholds in both orders and garbled flags: exists and passes. Residual bench: see signoff/pending.
+     - Decision balance first, then the flag edges within 30 mV of it (duras/residual.py), used by the residual bench.
+     - tests/test_residual.py, with known offsets of both signs, unequal thresholds in both orders and garbled flags: exists and passes. Residual bench: exists, every edge found at the three corners and eight samples.
    * - R10
      - major
      - An eye drop at the first counted bit made errors of its own.
@@ -69,7 +69,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - major
      - The residual bench took 87 of 136 CPU minutes.
      - One device per DAC bit, forced codes, short search runs.
-     - CI wall time and the minutes of each bench at one corner, in the CI time record (section 2): lock takes about 9 minutes a corner, three times its estimate.
+     - CI wall time and the minutes of each bench at one corner, in the CI time record (section 2): 27 minutes of wall time, with lock at about 8 and residual at about 12 minutes a corner.
    * - R12
      - minor
      - A lock that never rises could print a stale lock_bits.
@@ -114,7 +114,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - major
      - The residual bench forced a delay code at a dither extreme, above the square.
      - The residual bench forces the mean delay code over the 32 bits before freeze, rounded.
-     - Residual bench: see signoff/pending.
+     - Residual bench at every corner: exists, residual 1.37, 1.31 and 1.49 mV at tt, slow and fast.
    * - R21
      - critical
      - The SR latch's load on each latch output depended on the stored bit, so the latch repeated its last decision up to 10 mV.

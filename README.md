@@ -20,29 +20,30 @@ The analog top is duras_slice. duras_top adds the calibration logic, simulated i
 
 ## 2 Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the CI run of `.ci/run` on a clean clone on 2026-12-22, whose `signoff run signoff/duras.toml` ended SIGNOFF OPEN with every failure on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+Every figure below comes from the schematic (no block is drawn yet), from the CI run of `.ci/run` on a clean clone on 2026-12-22 at 17:48 UTC, whose `signoff run signoff/duras.toml` ended SIGNOFF OPEN with every failure on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
+| residual (mV) | at most 3 | 1.37 | 1.31 | 1.49 |
+| residual_mismatch, eight samples at tt (mV) | at most 3 | 1.18 to 5.36, not met in 2 | - | - |
+| offset_before and offset_after, 20 mV injected (mV) | reported | 20.1 and 1.38 | 20.1 and 0.38 | 20.1 and 1.13 |
 | lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 68 | 89 | 66 |
 | function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 |
 | errors_20mv, errors over bits 200 to 299 | 0 | 0 | 0 | 0 |
 | offset_at_freeze, the project's own row (mV) | at most 3 | 1.37 | 0.38 | 1.16 |
 | clk_to_output at 5 mV (ps) | at most 800 | 543 | 916, not met | 402 |
-| power (uW) | at most 600 | 474 | - | - |
+| power (uW) | at most 600 | 474 | 387, printed | 584, printed |
 | power_stretch (uW) | at most 350, stretch | 474, not met | - | - |
-| errors_1gbps, stretch | 0 | 0 | - | - |
+| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 0 | 34, printed | 0, printed |
 | trim_step (mV) | 1.0 to 1.5 | 1.25 | 1.32 | 1.19 |
 | trim_range (mV) | at least 63 | 78.9 | 83.2 | 74.8 |
 | bias_startup (ns) | at most 1000 | 82 | 90 | 73 |
 | latch_hysteresis, the project's own row (mV) | at most 1 | 0.02 | 0.23 | 0.02 |
 | detector_step, largest step over the data band, the project's own row | at most 0.25 | 0.22 | 0.19 | 0.21 |
 | detector_monotonic, smallest step, the project's own row (ps) | at least 0 | 2.23 | 3.83 | 1.54 |
+| channel_level_gap at 500 Mb/s and 1 Gb/s, the project's own rows (mV) | at most 2 | 0.82 and 0.84 | 0.82 and 0.84 | 0.82 and 0.84 |
 
-The latch hysteresis is found by bisection to 0.023 mV, so 0.02 mV means that none was resolved.
-
-The residual offset, its mismatch run and the model rows are not measured yet, and signoff/pending says why.
-
+The latch hysteresis is found by bisection to 0.023 mV, so 0.02 mV means that none was resolved. The model rows, the logic bench, reset test and flow, and the layout are not built yet, and signoff/pending says why.
 
 ## 3 Use
 
