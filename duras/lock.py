@@ -1,5 +1,5 @@
 # ============================================================================
-# lock.py    Lock time and error counts of a lock run
+# lock.py    Lock bench: lock time, errors and offsets
 # ============================================================================
 
 import argparse
