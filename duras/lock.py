@@ -96,8 +96,8 @@ def transient_deck(record, injection):
     waves = " ".join(f"v({name})" for name in WAVES)
     codes = " ".join(f"v(xtop.dly{k})" for k in range(6))
     return [
-        "* The loop is judged over hundreds of bits, where reltol=1e-3 keeps",
-        "* decision times within a picosecond of 1e-4 at half the run time.",
+        "* reltol=1e-3 cuts the run time of this long record by about 40 %.",
+        "* The residual searches stay at 1e-4, where 1e-3 moved a balance 0.3 mV.",
         ".option reltol=1e-3",
         f".param injection = {injection!r}",
         (ROOT / "build" / "stimuli" / f"{record.name}.spice").read_text(),
