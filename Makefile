@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim stimuli test signoff clean
+.PHONY: all cosim stimuli layout test signoff contribution crossings clean
 
-all: cosim stimuli
+all: cosim stimuli layout
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -28,6 +28,35 @@ stimuli: build/stimuli/lock.spice
 
 build/stimuli/lock.spice: duras/stimuli.py duras/prbs.py
 	$(PYTHON) -m duras.stimuli build/stimuli
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn blocks and the core
+# ----------------------------------------------------------------------------
+MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS = duras_preamp duras_latch duras_srlatch duras_detector
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
+	test -f $@
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+# Mismatch contributions on the schematic at typical, written to doc/
+contribution: all
+	rm -rf build/contribution
+	signoff sim signoff/duras.toml clk2q --corner tt --schematic --out build/contribution
+	$(PYTHON) -m duras.contribution build/contribution doc/contribution.rst --jobs 6
+
+# Shortest block benches at the crossings of the ranges
+CROSSINGS = slow_hot fast_cold slow_passives_fast fast_passives_slow
+crossings: all
+	for corner in $(CROSSINGS); do for bench in startup trim preamp latch detector clk2q; do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --schematic \
+	    --out build/crossings/$$bench/$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
+	done; done
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,9 @@ DURAS slice clock-to-output delay at 5 mV overdrive
 .param period    = 2n
 .param edge      = 50p
 .param ramp      = 10n
-.param start     = 20n
+* The preamplifier's long tail mirrors take some 15 ns after the supply ramp
+* to reach their current at slow, so the first timed edge comes later.
+.param start     = 60n
 
 * ----------------------------------------------------------------------------
 * Supplies and reference

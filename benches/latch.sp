@@ -3,6 +3,9 @@ StrongARM latch testbench
 * latch.sp    StrongARM latch with its real loads
 * ============================================================================
 
+.include $ROOT/circuits/duras_srlatch.spice
+.include $ROOT/circuits/duras_detector.spice
+
 * ----------------------------------------------------------------------------
 * Stimulus settings
 * ----------------------------------------------------------------------------
@@ -91,6 +94,10 @@ Xsr latp latn bit vload 0 duras_srlatch
 Xbit bit_next bit vload 0 sg13g2_buf_1
 Xwbit bit 0 cparasitic c=5f
 
+* replica SR latch for the input threshold, idle during the transient
+Vprobe     probe      0 {vdd}
+Xsr_probe  probe vload probe_bit vload 0 duras_srlatch
+
 * detector at mid code, slow into one logic input
 Xdet latp latn clki idly dly0 dly1 dly2 dly3 dly4 dly5 slow vload 0 duras_detector
 Idly vload idly 4u
@@ -116,13 +123,14 @@ Xwc clki 0 cparasitic c=3f
 * Without a shunt on every node the detector's operating point fails at slow.
 .option rshunt=1e12
 .tran 10p 28.2n
-.save v(clk) v(clki) v(latp) v(latn) v(inp) v(inn) v(srcp) v(srcn) v(bit) i(Vdda) v(vdda)
+.save v(clk) v(clki) v(latp) v(latn) v(inp) v(inn) v(srcp) v(srcn) v(bit) i(Vdda) v(vdda) v(xsr_probe.set)
 
 .control
 run
 
 let half   = v(vdda)[0]/2
 let supply = v(vdda)[0]
+set supply_value = $&supply
 
 * ----------------------------------------------------------------------------
 * Decision times
@@ -229,6 +237,7 @@ echo "kick_mv = $&kick_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
 echo "power_uw = $&power_uw"
 echo "loser_min_v = $&loser_min_v"
+set loser_min = $&loser_min_v
 echo "vcm_v = $&vcm_v"
 
 * ----------------------------------------------------------------------------
@@ -323,6 +332,23 @@ if $found eq 1
   echo "hysteresis_mv = $&hysteresis_mv"
 else
   echo "error: a decision threshold lies outside -6 to +6 mV, so no hysteresis figure"
+end
+
+* ----------------------------------------------------------------------------
+* Loser's dip against the SR latch input threshold
+* ----------------------------------------------------------------------------
+* The losing output must stay above the input inverter's switching point, or
+* the SR latch would take both outputs as decided.
+dc vprobe 0 $supply_value 1m
+let half = $supply_value/2
+let switch_v = -1
+meas dc switch_v when v(xsr_probe.set)=$&half cross=1
+if switch_v gt 0
+  let dip_margin_v = $loser_min - switch_v
+  echo "srlatch_switch_v = $&switch_v"
+  echo "dip_margin_v = $&dip_margin_v"
+else
+  echo "error: the SR latch input inverter never switched in the sweep"
 end
 .endc
 

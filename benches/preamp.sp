@@ -6,12 +6,21 @@ duras_preamp gain, bandwidth, operating point and trim step
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The tail, trim and injection sources hang on their own supply, so idd_ua is
-* the current into the preamp's vdda pin alone.
+* The bias block, the trim and injection sources and the latch hang on their
+* own supplies, so idd_ua is the current into the preamp's vdda pin alone.
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/duras_bias.spice
+.include $ROOT/circuits/duras_latch.spice
 Vdda    vdda     0         {vdd}
 Vbias   vbias    0         {vdd}
-Itp     vbias    itail_p   10u
-Itn     vbias    itail_n   10u
+Vlatch  vlatch   0         {vdd}
+Xref    iref     vbias     duras_reference
+Xbias   iref     itail_p   itail_n   idly  idac  vbias  0  duras_bias
+* unused bias outputs end in diodes like their real loads
+XMdly   idly     idly      0         0     sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdac   idac     idac      vbias     vbias sg13_lv_pmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+
+* trim and injection currents
 Itrim   vbias    isp       0
 Iinjp   vbias    injp      0
 Iinjn   vbias    injn      0
@@ -32,13 +41,17 @@ Rsn     srcn     inn       50
 Xdut    inp inn outp outn itail_p itail_n isp isn injp injn vdda 0 duras_preamp
 
 * ----------------------------------------------------------------------------
-* Latch input pair and wire load
+* Latch as the load
 * ----------------------------------------------------------------------------
-Vlatch  latchtail  0  0.2
-XLP     latchtail  outp  latchtail  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLN     latchtail  outn  latchtail  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xwp     outp  0  cparasitic c=5f
-Xwn     outn  0  cparasitic c=5f
+* The clock is held low through 50 ohm, so the latch sits in reset. Held
+* high, the latch settles at its metastable point (latp equal to latn), which
+* gives the AC run a load that no sampling instant has.
+Vclk    clksrc   0         0
+Rclk    clksrc   clk       50
+Xlatch  outp     outn      clk       clki  latp  latn  vlatch  0  duras_latch
+* route to the latch inputs
+Xwp     outp     0         cparasitic c=5f
+Xwn     outn     0         cparasitic c=5f
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(isp) v(isn) i(vdda)

@@ -21,10 +21,9 @@ Van tail_n load_n 0
 Vad dly    load_d 0
 Vac load_c dac    0
 
-Xpre in in outp outn load_p load_n sp sn 0 0 vdda 0 duras_preamp
+Xcore in in 0 load_p load_n sp sn 0 0 load_d 0 0 0 0 0 0 clki bit slow vdda 0 duras_core
 Rin in vin 50
 Vin vin 0 0.8
-XMD load_d load_d 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC load_c load_c vdda vdda sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .tran 1n 2u

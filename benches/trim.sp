@@ -15,7 +15,6 @@ Vdac    vdac     0         {vdd}
 Vref    vref     0         {vdd}
 Xref    iref     vref      duras_reference
 Xbias   iref     itail_p   itail_n   idly  idac  vdda  0  duras_bias
-XMdly   idly     idly      0         0     sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Iinjp   vdda     injp      0
 Iinjn   vdda     injn      0
 
@@ -74,17 +73,16 @@ Rdn5    bn5      dn5       1k
 * ----------------------------------------------------------------------------
 * Devices under test
 * ----------------------------------------------------------------------------
-Xpreamp inp inn outp outn itail_p itail_n isp isn injp injn vdda 0 duras_preamp
+* The core holds the preamplifier with its real load, the latch, here in
+* its reset phase as during a code change. The detector takes idly and its
+* code pins are tied low.
+Vclk    clk      0  0
+Xcore   inp inn clk itail_p itail_n isp isn injp injn idly 0 0 0 0 0 0 clki bit slow
++       vdda 0 duras_core
 Xdac    dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 isp isn idac vdac 0 duras_trimdac
 
-* ----------------------------------------------------------------------------
-* Latch, in its reset phase as during a code change
-* ----------------------------------------------------------------------------
-Vclk    clk    0  0
-Xlatch  outp   outn  clk  clki  latp  latn  vdda  0  duras_latch
-
 .control
-save v(outp) v(outn) v(isp) v(isn) v(idac) i(vdac)
+save v(xcore.outp) v(xcore.outn) v(isp) v(isn) v(idac) i(vdac)
 
 * Result vectors are made before the first analysis, so they live in the
 * constant plot and outlast every sweep.
@@ -117,7 +115,7 @@ while code le 63
   let low  = code * 1.22e-3 - 3e-3 - magnitude * 0.2e-3
   let high = code * 1.22e-3 + 3e-3 + magnitude * 0.2e-3
   dc Vdm $&low $&high 0.2m
-  let vod   = v(outp) - v(outn)
+  let vod   = v(xcore.outp) - v(xcore.outn)
   let vsp   = v(isp)
   let vsn   = v(isn)
   let vidac = v(idac)

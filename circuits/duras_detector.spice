@@ -10,7 +10,7 @@
 * one node dozens of times, stalls ngspice.
 .subckt duras_detector_unit ramp plate select vdda
 Xswitch     plate     select   vdda      vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ a few ps against the unit
-Xload       plate     ramp     cap_cmim w=1.14u l=1.14u                                                                $ minimum MIM, 2.1 fF
+Xload       plate     ramp     cap_cmim w=1.15u l=1.14u                                                                $ smallest MIM that rule MIM.f allows
 .ends duras_detector_unit
 
 .subckt duras_detector latp latn clki idly dly0 dly1 dly2 dly3 dly4 dly5 slow vdda vss
@@ -27,7 +27,7 @@ Xdiode      idly      idly     vss       vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17
 *-----------------------------------------------------------------------------
 Xramp_p     ramp      clki     vdda      vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ recharges the full load within the low phase
 Xramp_n     ramp      clki     ramp_tail vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ switch, well above the starved current
-Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=42.5u l=0.5u ng=85 as=8.2p ad=8.1p ps=76u pd=74u          $ 85 fingers, 340 uA, sets the step
+Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=100u l=0.5u ng=200 as=19.3p ad=19.1p ps=176u pd=174u      $ 200 fingers, 800 uA, sets the step
 
 * select drivers and plate followers
 * The units of one bit share a plate, in groups of eight at most for the
@@ -136,28 +136,29 @@ Xbit5_31  ramp plate5d select5 vdda duras_detector_unit
 Xbit5_32  ramp plate5d select5 vdda duras_detector_unit
 
 * sampling clock
-Xclock_p    clock     ramp     vdda      vdda sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u        $ sharp edge from the slow ramp
-Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+Xclock_p    clock     ramp     vdda      vdda sg13_lv_pmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=15.5u pd=15.5u        $ high threshold, so the ramp falls less per unit
+Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 *-----------------------------------------------------------------------------
 * Done detection
 *-----------------------------------------------------------------------------
 * A side is seen as done when its output falls a PMOS threshold below the
-* other. A latch hovering at its metastable level has equal outputs and
-* reads as busy at any common mode, which a gate with a fixed threshold
-* cannot promise at the slow corner.
-Xseen_p_p   seen_p    latp     latn      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ on once latp is a threshold below latn
-Xseen_p_n   seen_p    latp     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ holds seen_p low until latp falls
-Xseen_n_p   seen_n    latn     latp      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ on once latn is a threshold below latp
-Xseen_n_n   seen_n    latn     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ holds seen_n low until latn falls
+* other, so a latch hovering at its metastable level reads as busy at any
+* common mode. Both sides pull one node, done, and everything after it is
+* shared by the two polarities, so only the two sensing PMOS and the weak
+* stacks below them can skew one polarity against the other.
+Xseen_p_p   done      latp     latn      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ on once latp is a threshold below latn
+Xseen_n_p   done      latn     latp      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ on once latn is a threshold below latp
 
-* busy, NOR2 with both stack orders so the inputs load alike
-Xbusy_n1    busy      seen_p   vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ fast falling edge on a decision
-Xbusy_n2    busy      seen_n   vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p1    busy      seen_p   stack1    vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p2    stack1    seen_n   vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p3    busy      seen_n   stack2    vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbusy_p4    stack2    seen_p   vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak pull-down while both outputs are high, both stack orders
+Xseen_p_n   done      latp     stack1    vss  sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseen_p_m   stack1    latn     vss       vss  sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseen_n_n   done      latn     stack2    vss  sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xseen_n_m   stack2    latp     vss       vss  sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* busy, shared by both polarities
+Xbusy_n     busy      done     vss       vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbusy_p     busy      done     vdda      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 *-----------------------------------------------------------------------------
 * Flip-flop
@@ -167,7 +168,7 @@ Xbusy_p4    stack2    seen_p   vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.1
 * delay does not depend on the flag.
 Xsample_b_p sample_b  clock    vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xsample_b_n sample_b  clock    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_c   sample_b  vss      cap_cmim w=2u l=2u                                                                      $ 6.3 fF, centres the data band on code 32
+Xsample_c   sample_b  vss      cap_cmim w=3.4u l=3.4u                                                                  $ 20 fF, centres the data band on code 32 after extraction
 Xsample_p   sample    sample_b vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ drives four clock gates
 Xsample_n   sample    sample_b vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -191,16 +192,5 @@ Xkeep_p     third     sampled  vdda      vdda sg13_lv_pmos w=0.15u l=1u as=0.051
 Xkeep_n     third     sampled  vss       vss  sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ weak, long
 Xslow_p     slow      third    vdda      vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ one standard-cell input and a route
 Xslow_n     slow      third    vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-*-----------------------------------------------------------------------------
-* Wire loads
-*-----------------------------------------------------------------------------
-Xwire_idly   idly   vss cparasitic c=5f
-Xwire_clki   clki   vss cparasitic c=2f
-Xwire_ramp   ramp   vss cparasitic c=5f
-Xwire_clock  clock  vss cparasitic c=1f
-Xwire_sample sample vss cparasitic c=2f
-Xwire_busy   busy   vss cparasitic c=1f
-Xwire_slow   slow   vss cparasitic c=5f
 
 .ends duras_detector

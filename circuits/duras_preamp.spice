@@ -21,12 +21,14 @@ XRLN  outn  vdda  vss  rppd w=2u l=38.45u b=0    ; 5 kOhm, 0.2 V drop at 40 uA
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-* The 1:4 ratio is made with four fingers of the diode's own width, because
-* the threshold shifts with finger width in this kit.
-XM3   itail_p  itail_p  vss  vss  sg13_lv_nmos w=4u  l=1u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u     ; Vgs - Vt 0.11 V at 10 uA
-XM4   isp      itail_p  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    ; 40 uA tail
-XM5   itail_n  itail_n  vss  vss  sg13_lv_nmos w=4u  l=1u      as=1.36p ad=1.36p ps=8.68u  pd=8.68u     ; Vgs - Vt 0.11 V at 10 uA
-XM6   isn      itail_n  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    ; 40 uA tail
+* The 1:4 ratio is made with fingers of the diode's own width, because the
+* threshold shifts with finger width in this kit. L = 4u and sixteen times
+* the first build's area, because a side-current mismatch moves the balance
+* of large decisions against that of small ones (mismatch contributions).
+XM3   itail_p  itail_p  vss  vss  sg13_lv_nmos w=16u l=4u ng=2 as=3.4p   ad=2.72p  ps=21.4u  pd=17.36u     ; Vgs - Vt 0.11 V at 10 uA
+XM4   isp      itail_p  vss  vss  sg13_lv_nmos w=64u l=4u ng=8 as=12.24p ad=10.88p ps=86.2u  pd=69.44u     ; 40 uA tail
+XM5   itail_n  itail_n  vss  vss  sg13_lv_nmos w=16u l=4u ng=2 as=3.4p   ad=2.72p  ps=21.4u  pd=17.36u     ; Vgs - Vt 0.11 V at 10 uA
+XM6   isn      itail_n  vss  vss  sg13_lv_nmos w=64u l=4u ng=8 as=12.24p ad=10.88p ps=86.2u  pd=69.44u     ; 40 uA tail
 
 * ----------------------------------------------------------------------------
 * Injection mirrors
@@ -35,13 +37,5 @@ XM7   injp  injp  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26
 XM8   isp   injp  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    ; 1:1 with XM7
 XM9   injn  injn  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    ; Vgs - Vt 0.11 V at 40 uA
 XM10  isn   injn  vss  vss  sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    ; 1:1 with XM9
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Xw1   outp  vss  cparasitic c=3f
-Xw2   outn  vss  cparasitic c=3f
-Xw3   isp   vss  cparasitic c=3f
-Xw4   isn   vss  cparasitic c=3f
 
 .ends duras_preamp

@@ -43,10 +43,11 @@ EXTENSION_LEVELS = 5
 EXTENSIONS       = 2
 
 # A mismatch sample draws its devices in netlist order, so the slice carries
-# one draw in both decks only while the devices ahead of it agree. The input
-# pairs of the preamplifier and the latch are compared to check this.
-PROBED = ["xpreamp.xm1.nsg13_lv_nmos", "xpreamp.xm2.nsg13_lv_nmos",
-          "xlatch.xmip.nsg13_lv_nmos", "xlatch.xmin.nsg13_lv_nmos"]
+# one draw in both decks only while the devices ahead of it agree. The first
+# device of the bias block and the last of the trim DAC, drawn just before
+# the core, are compared to check this. Core devices are not named, because
+# an extracted core renumbers them.
+PROBED = ["xbias.xmnc0.nsg13_lv_nmos", "xtrim.xjnn5.nsg13_lv_nmos"]
 
 # The detector's bias node takes some ten bits to reach its periodic state
 # from the operating point, which moves the delay by several picoseconds.

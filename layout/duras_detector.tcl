@@ -1,0 +1,844 @@
+# ============================================================================
+# duras_detector.tcl    Layout of the decision-time detector
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Sensing stage sizes
+# ----------------------------------------------------------------------------
+# Each sensing PMOS is drawn as two halves (the rows below) placed A B B A,
+# and the two pull-down stacks mirror each other about the same axis, so
+# latp and latn see the same devices and the same wiring.
+#   name       kind  drain   gate  source  w(um)  l(um)  fingers
+set sense_sizes {
+    seen_p_p   pmos  done    latp  latn    1.0    0.13   1
+    seen_n_p   pmos  done    latn  latp    1.0    0.13   1
+    seen_p_n   nmos  done    latp  stack1  0.3    0.26   1
+    seen_p_m   nmos  stack1  latn  vss     0.3    0.26   1
+    seen_n_n   nmos  done    latn  stack2  0.3    0.26   1
+    seen_n_m   nmos  stack2  latp  vss     0.3    0.26   1
+    busy_p     pmos  busy    done  vdda    2      0.13   2
+    busy_n     nmos  busy    done  vss     1      0.13   1
+}
+
+# rows of the sensing stage as {instance mirror device}, left to right
+set sense_pmos {
+    {seen_p_p_a 0 seen_p_p} {seen_n_p_a 0 seen_n_p} {seen_n_p_b 1 seen_n_p} {seen_p_p_b 1 seen_p_p}
+}
+set sense_nmos {
+    {seen_p_m 0} {seen_p_n 0} {seen_n_n 1} {seen_n_m 1}
+}
+set sense_pitch 2.4
+
+# ----------------------------------------------------------------------------
+# Other device sizes
+# ----------------------------------------------------------------------------
+#   name        kind  drain     gate      source     w(um)  l(um)  fingers
+set mos_sizes {
+    ramp_p      pmos  ramp      clki      vdda       4      0.13   4
+    ramp_n      nmos  ramp      clki      ramp_tail  2      0.13   2
+    clock_p     pmos  clock     ramp      vdda       6.4    0.13   4
+    clock_n     nmos  clock     ramp      vss        0.3    0.13   1
+    sample_b_p  pmos  sample_b  clock     vdda       0.6    0.13   1
+    sample_b_n  nmos  sample_b  clock     vss        0.3    0.13   1
+    sample_p    pmos  sample    sample_b  vdda       1.2    0.13   2
+    sample_n    nmos  sample    sample_b  vss        0.6    0.13   1
+    hold_p      pmos  hold      busy      vdda       1.2    0.13   2
+    first_p     pmos  first     sample    hold       1.2    0.13   2
+    first_n     nmos  first     busy      vss        0.3    0.13   1
+    second_p    pmos  second    sample    vdda       0.6    0.13   1
+    second_n1   nmos  second    first     evaluate   0.6    0.13   1
+    second_n2   nmos  evaluate  sample    vss        0.6    0.13   1
+    third_p     pmos  third     second    vdda       0.6    0.13   1
+    third_n1    nmos  third     sample    pass       0.6    0.13   1
+    third_n2    nmos  pass      second    vss        0.6    0.13   1
+    sampled_p   pmos  sampled   third     vdda       0.5    0.13   1
+    sampled_n   nmos  sampled   third     vss        0.3    0.13   1
+    keep_p      pmos  third     sampled   vdda       0.15   1      1
+    keep_n      nmos  third     sampled   vss        0.15   1      1
+    slow_p      pmos  slow      third     vdda       1      0.13   1
+    slow_n      nmos  slow      third     vss        0.5    0.13   1
+}
+
+# Select and tie inverters are 0.15 um per load unit, in fingers of at
+# most 1.2 um.
+foreach bit {0 1 2 3 4 5} {
+    set units   [expr {1 << $bit}]
+    set w       [expr {0.15 * $units}]
+    set fingers [expr {max(1, $units / 8)}]
+    lappend mos_sizes \
+        select${bit}_p pmos select$bit dly$bit    vdda $w 0.13 $fingers \
+        select${bit}_n nmos select$bit dly$bit    vss  $w 0.13 $fingers \
+        tie${bit}_p    pmos tie$bit    select$bit vdda $w 0.13 $fingers \
+        tie${bit}_n    nmos tie$bit    select$bit vss  $w 0.13 $fingers
+}
+
+# Starving mirror, 0.5 um fingers at one length
+set starve_finger  0.5
+set starve_length  0.5
+set tail_fingers   200
+set tail_rows      5
+
+# Load units and sample capacitor
+# The schematic's unit of 1.15 x 1.14 um is the least area that rule MIM.f
+# allows.
+set unit_cap_w     1.15
+set unit_cap_l     1.14
+set sample_cap     3.4
+
+# ----------------------------------------------------------------------------
+# Load array
+# ----------------------------------------------------------------------------
+# One column of units per plate, two units wide and up to four high, under
+# one TopMetal1 plate. Bit 0 sits next to the drivers. The column's switch
+# and follower sit in the strip right under it, 0.3 and 0.15 um per unit,
+# with the select and tie NMOS of the bit under its first column.
+#   plate    bit  units
+set columns {
+    plate5d  5    8
+    plate5c  5    8
+    plate5b  5    8
+    plate5a  5    8
+    plate4b  4    8
+    plate4a  4    8
+    plate3   3    8
+    plate2   2    4
+    plate1   1    2
+    plate0   0    1
+}
+foreach {plate bit units} $columns {
+    lappend mos_sizes \
+        follow_$plate pmos $plate tie$bit    up_$plate [expr {0.15 * $units}] 0.13 1 \
+        switch_$plate pmos $plate select$bit vdda      [expr {0.3 * $units}]  0.13 2
+}
+
+# drivers right of the array, the ramp's nearest
+set driver_pmos {ramp_p clock_p sample_b_p sample_p}
+foreach bit {0 1 2 3 4 5} {
+    lappend driver_pmos select${bit}_p tie${bit}_p
+}
+set driver_nmos {ramp_n clock_n sample_b_n sample_n}
+set flop_pmos {busy_p hold_p first_p second_p third_p sampled_p keep_p slow_p}
+set flop_nmos {busy_n first_n second_n1 second_n2 third_n1 third_n2 sampled_n keep_n slow_n}
+
+# ----------------------------------------------------------------------------
+# Drawing rules
+# ----------------------------------------------------------------------------
+set cap_pitch_x   1.75
+set cap_pitch_y   1.74
+set column_pitch  5.7
+set bit_gap       4.0
+set track_pitch   0.6
+set track_width   0.3
+set pad           0.4
+set column_gap    0.55
+set link_margin   3.2
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc micron {value} {
+    return [expr {$value / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vertical wire of a given width between two heights
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Horizontal wire of a given width between two abscissae
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# One via with its two pads. Magic's via box is the cut with its least
+# enclosure, so the pads carry the rest.
+proc via {level x y} {
+    square metal$level $x $y 0.3
+    square metal[expr {$level + 1}] $x $y 0.3
+    square via$level $x $y 0.2
+}
+
+# Via stack between two metal levels, with pads that meet the area rule on
+# the levels in between.
+proc stack {x y from to} {
+    global pad
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level > $from} {
+            square metal$level $x $y $pad
+        }
+        via $level $x $y
+    }
+}
+
+proc label_port {name layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $name c $layer
+    port make
+}
+
+proc label_position {name} {
+    findlabel $name
+    set corner [box values]
+    return [list [micron [lindex $corner 0]] [micron [lindex $corner 1]]]
+}
+
+# ----------------------------------------------------------------------------
+# Device placement
+# ----------------------------------------------------------------------------
+# A device is placed with its left edge at x and its gate contacts at
+# gate_y. Gates face up for "up" and down for "down". The result holds the contact abscissae
+# from the first drain on, the diffusion centre and the gate contact.
+# Shifts are applied to the returned values, never read back, because a
+# label search can miss a recent move.
+proc place_mos {name kind w l fingers x gate_y side mirror} {
+    box values [internal $x] 0 [internal $x] 0
+    set options [list w [expr {$w / $fingers}] l $l nf $fingers guard 0 viasrc 0 viadrn 0 viagate 0 \
+        conn_gates [expr {$fingers > 1}]]
+    if {$side eq "up"} {
+        lappend options topc 1 botc 0
+    } else {
+        lappend options topc 0 botc 1
+    }
+    magic::gencell sg13g2::sg13_lv_$kind $name {*}$options
+    if {$fingers == 1} {
+        set first  [label_position $name/D]
+        set second [label_position $name/S]
+    } else {
+        set first  [label_position $name/D0]
+        set second [label_position $name/S1]
+    }
+    set gate [label_position $name/G]
+    set shift [internal [expr {$gate_y - [lindex $gate 1]}]]
+    select cell $name
+    if {$shift > 0} {
+        move n $shift
+    } elseif {$shift < 0} {
+        move s [expr {-$shift}]
+    }
+    select clear
+    set shift [micron $shift]
+    set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+    set contacts {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend contacts [expr {[lindex $first 0] + $i * $pitch}]
+    }
+    set gate_x [lindex $gate 0]
+
+    # The generator's device is symmetric, so a mirrored device only swaps
+    # the roles of its contacts, counting from the right.
+    if {$mirror} {
+        set gate_x [expr {[lindex $contacts 0] + [lindex $contacts end] - $gate_x}]
+        set contacts [lreverse $contacts]
+    }
+    return [dict create contacts $contacts diffusion [expr {[lindex $first 1] + $shift}] \
+        gate_x $gate_x gate_y $gate_y finger [expr {double($w) / $fingers}] side $side]
+}
+
+# ----------------------------------------------------------------------------
+# Device terminals
+# ----------------------------------------------------------------------------
+# Drains join on a Metal2 bar across the diffusion, sources on a Metal1 bar
+# beyond it, away from the gate. Every terminal that is not a rail ends in a
+# stub that the channel picks up, on Metal2 below the channel and on Metal4
+# above it, so that the stubs of the two rows never meet. Returns the stubs
+# as {net x y side}.
+proc wire_mos {device drain gate source rails} {
+    global column_gap
+    set contacts [dict get $device contacts]
+    set centre   [dict get $device diffusion]
+    set side     [dict get $device side]
+    set dir      [expr {$side eq "up" ? 1 : -1}]
+    set top      [expr {$side eq "up" ? 2 : 4}]
+    set sign     [expr {[lindex $contacts end] > [lindex $contacts 0] ? 1 : -1}]
+    set stubs    {}
+
+    # drains
+    set drain_y [expr {$centre - $dir * 0.12}]
+    set drain_x {}
+    for {set i 0} {$i < [llength $contacts]} {incr i 2} {
+        set x [lindex $contacts $i]
+        lappend drain_x $x
+        via 1 $x $drain_y
+    }
+    set column [expr {[lindex $contacts end] + $sign * $column_gap}]
+    hwire metal2 $drain_y [lindex $drain_x 0] $column 0.3
+    foreach x $drain_x {
+        hwire metal2 $drain_y [expr {$x - 0.145}] [expr {$x + 0.145}] 0.3
+    }
+    if {$top > 2} {
+        stack $column $drain_y 2 $top
+    }
+    lappend stubs [list $drain $column $drain_y $side]
+
+    # sources
+    set source_y [expr {$centre - $dir * (max([dict get $device finger] / 2.0, 0.25) + 0.35)}]
+    set source_x {}
+    for {set i 1} {$i < [llength $contacts]} {incr i 2} {
+        set x [lindex $contacts $i]
+        lappend source_x $x
+        vwire metal1 $x $centre $source_y 0.26
+    }
+    set low  [expr {[tcl::mathfunc::min {*}$source_x] - 0.13}]
+    set high [expr {[tcl::mathfunc::max {*}$source_x] + 0.13}]
+    hwire metal1 $source_y $low $high 0.3
+    if {[dict exists $rails $source]} {
+        rect metal1 $low $source_y $high [dict get $rails $source]
+    } else {
+        set column [expr {[lindex $contacts 0] - $sign * $column_gap}]
+        hwire metal1 $source_y [expr {min($low, $column - 0.145)}] [expr {max($high, $column + 0.145)}] 0.3
+        stack $column $source_y 1 $top
+        lappend stubs [list $source $column $source_y $side]
+    }
+
+    # gate
+    set gate_x [dict get $device gate_x]
+    set gate_y [dict get $device gate_y]
+    set via_y  [expr {$gate_y + $dir * 0.4}]
+    vwire metal1 $gate_x $gate_y [expr {$gate_y + $dir * 0.545}] 0.3
+    stack $gate_x $via_y 1 $top
+    lappend stubs [list $gate $gate_x $via_y $side]
+    return $stubs
+}
+
+# Lowest and highest abscissa that a placed device takes with its columns
+proc device_span {device} {
+    global column_gap pad
+    set contacts [dict get $device contacts]
+    set low  [tcl::mathfunc::min {*}$contacts]
+    set high [tcl::mathfunc::max {*}$contacts]
+    return [list [expr {$low - $column_gap - $pad / 2}] [expr {$high + $column_gap + $pad / 2}]]
+}
+
+# ----------------------------------------------------------------------------
+# Strips
+# ----------------------------------------------------------------------------
+# A strip is a PMOS row over a channel over an NMOS row, with vss below and
+# vdda above. Each net gets one Metal3 track, in the order given, and the
+# stubs of both rows land on it with a single via, and the stubs of nets
+# with no track are returned for the caller to wire. A row entry is
+# {name mirror device}, where device defaults to name and names the size
+# table entry, or {skip x}, which leaves the row empty up to x. Extra
+# {net x} pairs stretch a track to reach x. Returns the tracks, where each
+# starts, the rail heights and the right edge.
+proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
+    global track_pitch track_width
+    set gate_n [expr {$bottom + 2.4}]
+    set first_track [expr {$gate_n + 1.0}]
+    set gate_p [expr {$first_track + ([llength $order] - 1) * $track_pitch + 1.0}]
+
+    set placed {}
+    set spans {}
+    foreach row [list $nmos_row $pmos_row] side {up down} gate_y [list $gate_n $gate_p] {
+        set cursor $left
+        foreach entry $row {
+            if {[lindex $entry 0] eq "skip"} {
+                set cursor [expr {max($cursor, [lindex $entry 1])}]
+                continue
+            }
+            lassign $entry name mirror device_name
+            if {$device_name eq ""} {
+                set device_name $name
+            }
+            lassign [dict get $sizes $device_name] kind drain gate source w l fingers
+            set device [place_mos $name $kind $w $l $fingers [expr {$cursor + 0.6}] $gate_y $side $mirror]
+            lassign [device_span $device] low high
+            if {$low < $cursor} {
+                select cell $name
+                move e [internal [expr {$cursor - $low}]]
+                select clear
+                set moved [expr {$cursor - $low}]
+                set contacts {}
+                foreach x [dict get $device contacts] {
+                    lappend contacts [expr {$x + $moved}]
+                }
+                dict set device contacts $contacts
+                dict set device gate_x [expr {[dict get $device gate_x] + $moved}]
+                lassign [device_span $device] low high
+            }
+            dict set placed $name [list $device $drain $gate $source]
+            set cursor [expr {$high + 0.25}]
+        }
+        dict set spans $side $cursor
+    }
+
+    # rails
+    set low_n 1e9
+    set high_p -1e9
+    dict for {name entry} $placed {
+        lassign $entry device
+        set centre [dict get $device diffusion]
+        set reach [expr {max([dict get $device finger] / 2.0, 0.25) + 0.5}]
+        if {[dict get $device side] eq "up"} {
+            set low_n [expr {min($low_n, $centre - $reach)}]
+        } else {
+            set high_p [expr {max($high_p, $centre + $reach)}]
+        }
+    }
+    set right [expr {max([dict get $spans up], [dict get $spans down])}]
+    set vss_y  [expr {$low_n - 0.55}]
+    set vdda_y [expr {$high_p + 0.55}]
+    rails $left $right $vss_y $vdda_y
+    rect nwell [expr {$left - 0.4}] [expr {$gate_p - 0.1}] [expr {$right + 0.4}] [expr {$vdda_y + 0.7}]
+    set rails [dict create vss [expr {$vss_y + 0.3}] vdda [expr {$vdda_y - 0.3}]]
+
+    # terminals and channel
+    set stubs {}
+    dict for {name entry} $placed {
+        lassign $entry device drain gate source
+        lappend stubs {*}[wire_mos $device $drain $gate $source $rails]
+    }
+    set tracks {}
+    set spread {}
+    set index 0
+    foreach net $order {
+        dict set tracks $net [expr {$first_track + $index * $track_pitch}]
+        incr index
+    }
+    set loose {}
+    foreach stub $stubs {
+        lassign $stub net x y side
+        if {![dict exists $tracks $net]} {
+            lappend loose $stub
+            continue
+        }
+        set track_y [dict get $tracks $net]
+        if {$side eq "up"} {
+            vwire metal2 $x $y [expr {$track_y + 0.15}] $track_width
+            via 2 $x $track_y
+        } else {
+            vwire metal4 $x $y [expr {$track_y - 0.15}] $track_width
+            via 3 $x $track_y
+        }
+        dict lappend spread $net $x
+    }
+    foreach {net x} $extra {
+        dict lappend spread $net $x
+    }
+    set starts {}
+    dict for {net xs} $spread {
+        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        dict set starts $net $start
+        hwire metal3 [dict get $tracks $net] $start [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $track_width
+    }
+    return [dict create tracks $tracks starts $starts vss $vss_y vdda $vdda_y left $left right $right \
+        loose $loose placed $placed]
+}
+
+# Metal1 rails with substrate and well ties, 0.6 um wide, centred on the
+# given heights
+proc rails {left right vss_y vdda_y} {
+    rect metal1 $left [expr {$vss_y - 0.3}] $right [expr {$vss_y + 0.3}]
+    rect psd    $left [expr {$vss_y - 0.2}] $right [expr {$vss_y + 0.2}]
+    rect psc    [expr {$left + 0.2}] [expr {$vss_y - 0.08}] [expr {$right - 0.2}] [expr {$vss_y + 0.08}]
+    rect metal1 $left [expr {$vdda_y - 0.3}] $right [expr {$vdda_y + 0.3}]
+    rect nsd    $left [expr {$vdda_y - 0.2}] $right [expr {$vdda_y + 0.2}]
+    rect nsc    [expr {$left + 0.2}] [expr {$vdda_y - 0.08}] [expr {$right - 0.2}] [expr {$vdda_y + 0.08}]
+}
+
+# ============================================================================
+# Load unit
+# ============================================================================
+# One capacitor with its own Metal5 surround and TopMetal1 cover. The
+# generator's top contact on a minimum capacitor is too small to hold a
+# TopVia1 cut, so the contact is painted over the whole capacitor.
+proc build_unit {} {
+    global unit_cap_w unit_cap_l
+
+    load duras_detector_unit
+    select top cell
+    edit
+    set half_w [expr {$unit_cap_w / 2.0}]
+    set half_l [expr {$unit_cap_l / 2.0}]
+    set x [expr {$half_w + 0.6}]
+    set y [expr {$half_l + 0.6}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim load w $unit_cap_w l $unit_cap_l wmin $unit_cap_l lmin $unit_cap_l
+    rect mimcc [expr {$x - $half_w}] [expr {$y - $half_l}] [expr {$x + $half_w}] [expr {$y + $half_l}]
+    rect metal6 [expr {$x - $half_w - 0.25}] [expr {$y - $half_l - 0.25}] \
+        [expr {$x + $half_w + 0.25}] [expr {$y + $half_l + 0.25}]
+    rect metal5 0 0 [expr {2 * $x}] [expr {2 * $y}]
+    property FIXED_BBOX [list 0 0 [internal [expr {2 * $x}]] [internal [expr {2 * $y}]]]
+    load duras_detector
+}
+
+# ============================================================================
+# Load array
+# ============================================================================
+# Units of each column fill two places a row from the bottom row up, on one
+# Metal5 sheet that is the ramp. A lone unit takes the place furthest from
+# the next bit's column. Returns, for each plate, the abscissa of
+# its TopVia1 and the extent of its units.
+proc build_array {centres cap_y0} {
+    global columns cap_pitch_x cap_pitch_y unit_cap_w unit_cap_l
+
+    set half_w [expr {$unit_cap_w / 2.0}]
+    set half_l [expr {$unit_cap_l / 2.0}]
+    set plates {}
+    set index 0
+    foreach {plate bit units} $columns {
+        set centre [lindex $centres $index]
+        set low  1e9
+        set high -1e9
+        set top  -1e9
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set x [expr {$centre + ($unit % 2 - 0.5) * $cap_pitch_x}]
+            if {$units == 1} {
+                set x [expr {$centre + 0.5 * $cap_pitch_x}]
+            }
+            set y [expr {$cap_y0 + ($unit / 2) * $cap_pitch_y}]
+            set corner_x [internal [expr {$x - $half_w - 0.6}]]
+            set corner_y [internal [expr {$y - $half_l - 0.6}]]
+            box values $corner_x $corner_y $corner_x $corner_y
+            getcell duras_detector_unit
+            set low  [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+            set top  [expr {max($top, $y)}]
+        }
+        dict set plates $plate [list [expr {($low + $high) / 2.0}] \
+            [expr {$low - $half_w - 0.25}] [expr {$high + $half_w + 0.25}] [expr {$top + $half_l + 0.25}]]
+        incr index
+    }
+    return $plates
+}
+
+# ============================================================================
+# Starving mirror
+# ============================================================================
+# Rows of tail fingers under the diode finger, right edge at x. Gates leave
+# on Metal2 to the idly column on the far left, sources on Metal1 to the vss
+# column, drains on Metal2 to the ramp_tail column on the right. Returns the
+# two Metal3 columns and the vss column.
+proc build_starve {right bottom} {
+    global starve_finger starve_length tail_fingers tail_rows
+    set per_row [expr {$tail_fingers / $tail_rows}]
+    set pitch   [expr {$starve_length + 0.38}]
+    set width   [expr {$per_row * $pitch + 0.6}]
+    set left    [expr {$right - $width - 0.6}]
+    set tail_x  $right
+    set vss_x   [expr {$left - 0.6}]
+    set idly_x  [expr {$left - 1.4}]
+    set row_pitch 2.4
+
+    for {set row 0} {$row <= $tail_rows} {incr row} {
+        set gate_y [expr {$bottom + 1.5 + $row * $row_pitch}]
+        if {$row < $tail_rows} {
+            set name tail_$row
+            set fingers $per_row
+        } else {
+            set name diode
+            set fingers 1
+        }
+        set device [place_mos $name nmos [expr {$starve_finger * $fingers}] $starve_length $fingers \
+            $left $gate_y up 0]
+        set contacts [dict get $device contacts]
+        set centre   [dict get $device diffusion]
+
+        # drains
+        set drain_y [expr {$centre - 0.12}]
+        for {set i 0} {$i < [llength $contacts]} {incr i 2} {
+            via 1 [lindex $contacts $i] $drain_y
+        }
+        if {$name eq "diode"} {
+            vwire metal2 [lindex $contacts 0] [expr {$drain_y - 0.145}] [expr {$gate_y + 0.55}] 0.3
+        } else {
+            hwire metal2 $drain_y [expr {[lindex $contacts 0] - 0.145}] [expr {$tail_x + 0.2}] 0.3
+            stack $tail_x $drain_y 2 3
+        }
+
+        # sources
+        set source_y [expr {$centre - $starve_finger / 2.0 - 0.35}]
+        for {set i 1} {$i < [llength $contacts]} {incr i 2} {
+            vwire metal1 [lindex $contacts $i] $centre $source_y 0.26
+        }
+        hwire metal1 $source_y [expr {$vss_x - 0.15}] [expr {[lindex $contacts end-[expr {$fingers % 2 == 0}]] + 0.13}] 0.3
+
+        # gates
+        set gate_x [dict get $device gate_x]
+        vwire metal1 $gate_x $gate_y [expr {$gate_y + 0.545}] 0.3
+        via 1 $gate_x [expr {$gate_y + 0.4}]
+        hwire metal2 [expr {$gate_y + 0.4}] [expr {$idly_x - 0.15}] [expr {$gate_x + 0.145}] 0.3
+        if {$name eq "diode"} {
+            hwire metal2 [expr {$gate_y + 0.4}] [lindex $contacts 0] $gate_x 0.3
+        }
+        via 2 $idly_x [expr {$gate_y + 0.4}]
+        set top_y [expr {$gate_y + 0.4}]
+    }
+    vwire metal3 $idly_x [expr {$bottom + 1.5 + 0.2}] [expr {$top_y + 0.15}] 0.3
+    vwire metal3 $tail_x [expr {$bottom}] [expr {$top_y - $row_pitch}] 0.3
+    vwire metal1 $vss_x [expr {$bottom - 0.3}] [expr {$top_y}] 0.3
+    return [dict create idly $idly_x tail $tail_x vss $vss_x left [expr {$idly_x - 0.5}]]
+}
+
+# ============================================================================
+# Sample capacitor
+# ============================================================================
+# Bottom plate up a Metal5 tab to the vss rail above, top plate on sample_b
+# through a TopMetal1 island beside the tab. The top contact is painted
+# over the whole capacitor, as in the load unit. Returns the island's
+# TopVia1.
+proc build_sample_cap {x y vss_y} {
+    global sample_cap
+    set half [expr {$sample_cap / 2.0}]
+    box values [internal [expr {$x - $half - 0.6}]] [internal [expr {$y - $half - 0.6}]] \
+        [internal [expr {$x - $half - 0.6}]] [internal [expr {$y - $half - 0.6}]]
+    magic::gencell sg13g2::cap_cmim sample_c w $sample_cap l $sample_cap wmin $sample_cap lmin $sample_cap
+    rect mimcc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set island_y [expr {$y + $half + 1.5}]
+    set cover    [expr {max(0.82, $half + 0.25)}]
+    rect metal6 [expr {$x - $cover}] [expr {$y - $cover}] [expr {$x + $cover}] [expr {$island_y + 0.63}]
+    square via5 $x $island_y 0.62
+    stack $x $island_y 4 5
+    set tab_x [expr {$x - 1.2}]
+    rect metal5 [expr {$tab_x - 0.5}] [expr {$y - $half - 0.6}] [expr {$tab_x + 0.5}] [expr {$vss_y + 0.15}]
+    stack $tab_x $vss_y 1 5
+    return [dict create x $x y $island_y]
+}
+
+# ============================================================================
+# Top cell
+# ============================================================================
+# Every output goes to build/layout, and an earlier run's cells must not be
+# read back in.
+file mkdir build/layout
+cd build/layout
+foreach stale [glob -nocomplain duras_detector*.mag duras_detector*.gds] {
+    file delete $stale
+}
+
+load duras_detector
+cellname delete (UNNAMED)
+select top cell
+edit
+units internal
+snap internal
+build_unit
+load duras_detector
+select top cell
+edit
+
+# ----------------------------------------------------------------------------
+# Size table
+# ----------------------------------------------------------------------------
+set sizes {}
+foreach {name kind drain gate source w l fingers} [concat $mos_sizes $sense_sizes] {
+    dict set sizes $name [list $kind $drain $gate $source $w $l $fingers]
+}
+
+# ----------------------------------------------------------------------------
+# Driver strip
+# ----------------------------------------------------------------------------
+# The columns' switches and followers come first in the PMOS row, under
+# the array. A gap after them holds the links to the sensing strip and the
+# ramp's way up to the sheet, and the drivers follow, the ramp first.
+set left         0.0
+set columns_left [expr {$left + $link_margin}]
+
+# Columns of different bits stand further apart, because two plates couple
+# to the ramp through each other only while one of them is selected.
+set starts   {}
+set centres  {}
+set pmos_row {}
+set start    $columns_left
+set previous ""
+foreach {plate bit units} $columns {
+    if {$previous ne "" && $bit != $previous} {
+        set start [expr {$start + $bit_gap}]
+    }
+    lappend starts $start
+    lappend centres [expr {$start + $column_pitch / 2.0}]
+    lappend pmos_row [list skip [expr {$start + 0.1}]] [list follow_$plate 0] [list switch_$plate 0]
+    set start [expr {$start + $column_pitch}]
+    set previous $bit
+}
+set gap       $start
+set ramp_x    [expr {$gap + 0.6}]
+set flop_left [expr {$gap + 1.6}]
+set vss_x     [expr {$flop_left + 0.6}]
+set vdda_x    [expr {$flop_left + 1.4}]
+set sample_x  [expr {$flop_left + 2.2}]
+lappend pmos_row [list skip [expr {$flop_left + $link_margin}]]
+foreach name $driver_pmos {
+    lappend pmos_row [list $name 0]
+}
+
+# select and tie NMOS under the columns
+set nmos_row {}
+foreach {plate bit units} $columns start $starts {
+    if {![info exists first_column($bit)]} {
+        set first_column($bit) $start
+        lappend nmos_row [list skip [expr {$start + 0.1}]] [list select${bit}_n 0] [list tie${bit}_n 0]
+    }
+}
+lappend nmos_row [list skip [expr {$flop_left + $link_margin}]]
+foreach name $driver_nmos {
+    lappend nmos_row [list $name 0]
+}
+
+set driver_order {ramp_tail sample_b clki ramp clock sample}
+foreach bit {0 1 2 3 4 5} {
+    lappend driver_order dly$bit select$bit tie$bit
+}
+set extra [list ramp $ramp_x sample $sample_x]
+set driver [build_strip $left 0 $pmos_row $nmos_row $driver_order $sizes $extra]
+set driver_tracks [dict get $driver tracks]
+set driver_vss    [dict get $driver vss]
+set driver_vdda   [dict get $driver vdda]
+
+# ----------------------------------------------------------------------------
+# Load array
+# ----------------------------------------------------------------------------
+# Each plate drops through TopVia1 to a Metal4 bar over its switch and
+# follower. Followers reach the sheet through their own Metal5 tabs, which
+# keep 0.81 um from the capacitors (MIM.i).
+set plate_y     [expr {$driver_vdda + 1.0}]
+set cap_bottom  [expr {$plate_y + 1.7}]
+set cap_y0      [expr {$cap_bottom + $unit_cap_l / 2.0}]
+set tab_y       [expr {$cap_bottom - 1.0}]
+set sheet_low   [expr {$cap_bottom - 0.6}]
+set sheet_high  [expr {$cap_y0 + 3 * $cap_pitch_y + $unit_cap_l / 2.0 + 0.6}]
+set sheet_left  [expr {$columns_left + 0.1}]
+set plates [build_array $centres $cap_y0]
+rect metal5 $sheet_left $sheet_low [expr {$ramp_x + 0.4}] $sheet_high
+
+set drops {}
+foreach stub [dict get $driver loose] {
+    lassign $stub net x y
+    dict lappend drops $net [list $x $y]
+}
+foreach {plate bit units} $columns {
+    lassign [dict get $plates $plate] via_x low high top
+    set bar_low  $via_x
+    set bar_high $via_x
+    foreach drop [dict get $drops $plate] {
+        lassign $drop x y
+        vwire metal4 $x [expr {$y - 0.15}] [expr {$plate_y + 0.15}] 0.3
+        set bar_low  [expr {min($bar_low, $x)}]
+        set bar_high [expr {max($bar_high, $x)}]
+    }
+    hwire metal4 $plate_y [expr {$bar_low - 0.15}] [expr {$bar_high + 0.15}] 0.3
+    via 4 $via_x $plate_y
+    square via5 $via_x $plate_y 0.62
+    rect metal6 $low [expr {$plate_y - 0.8}] $high $top
+    foreach drop [dict get $drops up_$plate] {
+        lassign $drop x y
+        vwire metal4 $x [expr {$y - 0.15}] [expr {$tab_y + 0.15}] 0.3
+        via 4 $x $tab_y
+        rect metal5 [expr {$x - 0.3}] [expr {$tab_y - 0.3}] [expr {$x + 0.3}] [expr {$sheet_low + 0.1}]
+    }
+}
+
+# ramp track up to the sheet
+via 3 $ramp_x [dict get $driver_tracks ramp]
+vwire metal4 $ramp_x [expr {[dict get $driver_tracks ramp] - 0.15}] [expr {$cap_y0 + 0.15}] 0.3
+via 4 $ramp_x $cap_y0
+
+# ----------------------------------------------------------------------------
+# Starving mirror and sample capacitor, under the strip
+# ----------------------------------------------------------------------------
+# The tail column rises straight into the ramp_tail track, the lowest one,
+# and the sample capacitor's link into sample_b, the next, so that neither
+# meets a stub coming down from the PMOS row.
+set ramp_n_x   [lindex [dict get [lindex [dict get [dict get $driver placed] ramp_n] 0] contacts] end]
+set starve_top [expr {$driver_vss - 1.1}]
+set starve [build_starve [expr {$ramp_n_x + 1.0}] [expr {$starve_top - 14.5}]]
+set tail_x [dict get $starve tail]
+vwire metal3 $tail_x [expr {$starve_top - 3.0}] [expr {[dict get $driver_tracks ramp_tail] + 0.15}] 0.3
+hwire metal3 [dict get $driver_tracks ramp_tail] [expr {$tail_x - 0.15}] [expr {[dict get $driver starts ramp_tail] + 0.3}] 0.3
+vwire metal1 [dict get $starve vss] [expr {$starve_top - 1.0}] $driver_vss 0.3
+
+set cap_x [expr {$tail_x + 2.6}]
+set sample_island [build_sample_cap $cap_x [expr {$driver_vss - 3.0}] $driver_vss]
+set sample_b_y [dict get $driver_tracks sample_b]
+hwire metal3 $sample_b_y [expr {$cap_x - 0.15}] [expr {[dict get $driver starts sample_b] + 0.3}] 0.3
+via 3 $cap_x $sample_b_y
+vwire metal4 $cap_x [dict get $sample_island y] [expr {$sample_b_y + 0.15}] 0.3
+
+# ----------------------------------------------------------------------------
+# Sensing stage and flip-flop strip, beside the array
+# ----------------------------------------------------------------------------
+# Both sensing rows share one axis, and each latch output's track lies
+# between it and its own stack. The latn track runs on past latp's end,
+# because the stubs that come down to latp from the PMOS row cross the latn
+# track, and the extra length evens the two to within 0.1 fF.
+set sense_left [expr {$flop_left + $link_margin}]
+set sense_right [expr {$sense_left + 4 * $sense_pitch}]
+set latn_reach  2.8
+foreach row {pmos nmos} {
+    set entries {}
+    set index 0
+    foreach entry [set sense_$row] {
+        lappend entries [list skip [expr {$sense_left + $index * $sense_pitch}]] $entry
+        incr index
+    }
+    lappend entries [list skip [expr {$sense_right + 0.4}]]
+    foreach name [set flop_$row] {
+        lappend entries [list $name 0]
+    }
+    set ${row}_row $entries
+}
+set flop_order {stack1 latp latn stack2 done busy hold first sample second evaluate third pass sampled slow}
+set flop_bottom [expr {$driver_vdda + 1.4}]
+set flop [build_strip $flop_left $flop_bottom $pmos_row $nmos_row $flop_order $sizes \
+    [list latp [expr {$flop_left + 0.3}] latn [expr {$flop_left + 0.3}] \
+        latp [expr {$sense_right + 0.2}] latn [expr {$sense_right + 0.2 + $latn_reach}] sample $sample_x]]
+set flop_tracks [dict get $flop tracks]
+
+# links between the strips
+foreach net {sample} {
+    via 3 $sample_x [dict get $driver_tracks $net]
+    via 3 $sample_x [dict get $flop_tracks $net]
+    vwire metal4 $sample_x [expr {[dict get $driver_tracks $net] - 0.15}] [expr {[dict get $flop_tracks $net] + 0.15}] 0.3
+}
+foreach net {vss vdda} {
+    set x [set ${net}_x]
+    stack $x [dict get $driver $net] 1 4
+    stack $x [dict get $flop $net] 1 4
+    vwire metal4 $x [dict get $driver $net] [dict get $flop $net] 0.3
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+label_port vdda  metal1 [expr {$left + 0.5}] $driver_vdda
+label_port vss   metal1 [expr {$left + 0.5}] $driver_vss
+label_port clki  metal3 [expr {[dict get $driver starts clki] + 0.02}] [dict get $driver_tracks clki]
+label_port idly  metal3 [dict get $starve idly] [expr {$starve_top - 12.0}]
+foreach bit {0 1 2 3 4 5} {
+    label_port dly$bit metal3 [expr {[dict get $driver starts dly$bit] + 0.02}] [dict get $driver_tracks dly$bit]
+}
+label_port latp  metal3 [expr {$flop_left + 0.3}] [dict get $flop_tracks latp]
+label_port latn  metal3 [expr {$flop_left + 0.3}] [dict get $flop_tracks latn]
+label_port slow  metal3 [expr {[dict get $flop starts slow] + 0.02}] [dict get $flop_tracks slow]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+# Generated devices take the block's prefix, so they can share the folder
+# with the other blocks.
+foreach cell [cellname list allcells] {
+    if {[string match sg13_lv_* $cell] || [string match cap_cmim_* $cell]} {
+        cellname rename $cell duras_detector_$cell
+    }
+}
+select top cell
+puts "detector bbox [box values]"
+writeall force
+gds write duras_detector.gds
+quit -noprompt
