@@ -35,7 +35,10 @@ build/stimuli/lock.spice: duras/stimuli.py duras/prbs.py
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS = duras_preamp duras_latch duras_srlatch duras_detector
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/duras_core.gds
+
+build/layout/duras_core.gds: $(BLOCKS:%=build/layout/%.gds) layout/extblock.py
+build/layout/duras_preamp.gds: layout/extblock.py
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
@@ -48,11 +51,12 @@ build/layout/%.gds: layout/%.tcl
 contribution: all
 	rm -rf build/contribution
 	signoff sim signoff/duras.toml clk2q --corner tt --schematic --out build/contribution
-	$(PYTHON) -m duras.contribution build/contribution doc/contribution.rst --jobs 6
+	$(PYTHON) -m duras.contribution build/contribution doc/contribution.rst --jobs 4
 
 # Shortest block benches at the crossings of the ranges
 CROSSINGS = slow_hot fast_cold slow_passives_fast fast_passives_slow
 crossings: all
+	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in startup trim preamp latch detector clk2q; do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --schematic \
 	    --out build/crossings/$$bench/$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \

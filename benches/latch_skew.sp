@@ -113,10 +113,13 @@ let half = v(vdda)[0]/2
 * Even edges decide positive (latp falls), odd edges negative (latn falls).
 * tdec is cleared before each measure, because a failed measure keeps its old
 * value. A decision counts only if the other output is still high at the end
-* of its phase.
+* of its phase. The 5 mV pair is reported only when it decides right, because
+* an offset of a few millivolts can flip it without touching the skew.
 let times = vector(14)*0
 let found = 1
 let right = 1
+let found_small = 1
+let right_small = 1
 let index = 4
 while index lt 14
   let start = 0.5n + index*2n
@@ -133,8 +136,13 @@ while index lt 14
   meas tran tdec trig v(clk) val=$&half rise=1 td=$&start targ v($winner) val=$&half fall=1 td=$&start
   meas tran hold find v($loser) at=$&finish
   let times[index] = tdec
-  let found = found*(tdec gt 0)
-  let right = right*(hold gt half)
+  if index lt 12
+    let found = found*(tdec gt 0)
+    let right = right*(hold gt half)
+  else
+    let found_small = found_small*(tdec gt 0)
+    let right_small = right_small*(hold gt half)
+  end
   let index = index + 1
 end
 
@@ -183,8 +191,10 @@ if found*right eq 1
     echo "k10_ps_per_mv = $&k10_ps_per_mv"
     echo "tdec_pos_ps = $&tdec_pos_ps"
     echo "tdec_neg_ps = $&tdec_neg_ps"
-    echo "tdec_5mv_ps = $&tdec_5mv_ps"
-    echo "tdec_neg_5mv_ps = $&tdec_neg_5mv_ps"
+    if found_small*right_small eq 1
+      echo "tdec_5mv_ps = $&tdec_5mv_ps"
+      echo "tdec_neg_5mv_ps = $&tdec_neg_5mv_ps"
+    end
   end
 end
 .endc

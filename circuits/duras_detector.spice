@@ -27,7 +27,7 @@ Xdiode      idly      idly     vss       vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17
 *-----------------------------------------------------------------------------
 Xramp_p     ramp      clki     vdda      vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ recharges the full load within the low phase
 Xramp_n     ramp      clki     ramp_tail vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ switch, well above the starved current
-Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=100u l=0.5u ng=200 as=19.3p ad=19.1p ps=176u pd=174u      $ 200 fingers, 800 uA, sets the step
+Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=42.5u l=0.5u ng=85 as=8.2p ad=8.1p ps=76u pd=74u          $ 85 fingers, 340 uA, sets the step
 
 * select drivers and plate followers
 * The units of one bit share a plate, in groups of eight at most for the
@@ -136,8 +136,8 @@ Xbit5_31  ramp plate5d select5 vdda duras_detector_unit
 Xbit5_32  ramp plate5d select5 vdda duras_detector_unit
 
 * sampling clock
-Xclock_p    clock     ramp     vdda      vdda sg13_lv_pmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=15.5u pd=15.5u        $ high threshold, so the ramp falls less per unit
-Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xclock_p    clock     ramp     vdda      vdda sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u        $ sharp edge from the slow ramp
+Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 *-----------------------------------------------------------------------------
 * Done detection
@@ -147,8 +147,8 @@ Xclock_n    clock     ramp     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.1
 * common mode. Both sides pull one node, done, and everything after it is
 * shared by the two polarities, so only the two sensing PMOS and the weak
 * stacks below them can skew one polarity against the other.
-Xseen_p_p   done      latp     latn      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ on once latp is a threshold below latn
-Xseen_n_p   done      latn     latp      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ on once latn is a threshold below latp
+Xseen_p_p   done      latp     latn      vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u            $ on once latp is a threshold below latn
+Xseen_n_p   done      latn     latp      vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u            $ on once latn is a threshold below latp
 
 * weak pull-down while both outputs are high, both stack orders
 Xseen_p_n   done      latp     stack1    vss  sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -168,7 +168,7 @@ Xbusy_p     busy      done     vdda      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p
 * delay does not depend on the flag.
 Xsample_b_p sample_b  clock    vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xsample_b_n sample_b  clock    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_c   sample_b  vss      cap_cmim w=3.4u l=3.4u                                                                  $ 20 fF, centres the data band on code 32 after extraction
+Xsample_c   sample_b  vss      cap_cmim w=2.8u l=2.8u                                                                  $ 12 fF, centres the data band on code 32
 Xsample_p   sample    sample_b vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ drives four clock gates
 Xsample_n   sample    sample_b vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -94,7 +94,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - major
      - Residual and clock-to-output are binding on the extracted core but ran on schematics.
      - Each drawn block gets its layout key, so those benches simulate its extracted netlist.
-     - Not built: no block is drawn yet (signoff/pending).
+     - Partly built. The preamplifier, latch, SR latch and detector are drawn and each has a configuration of its own, and the core cell is drawn, DRC clean and LVS matched. The slice rows still simulate the schematic core, because the extracted core misses clock-to-output at slow (signoff/pending, extracted_rows).
    * - R17
      - critical
      - A servo jump of four codes a bit passed the whole data band, so the trim followed the data.
@@ -133,8 +133,8 @@ The plan was reviewed before design work by reading the requirements and the pla
    * - R24
      - major
      - At slow the latch regenerated weakly and split its outputs only at 763 ps.
-     - A wider input pair, stronger resets and a faster clock buffer.
-     - Latch hysteresis at slow (met) and clk_to_output at slow (not met, signoff/pending).
+     - A wider input pair, stronger resets and a faster clock buffer, then R26.
+     - Latch hysteresis at slow (met) and clk_to_output at slow (met on the schematic, R26).
 
 2 Cases of the second plan review
 ---------------------------------
@@ -165,3 +165,49 @@ Four further cases came from reading the plan against the specification. Each is
      - The delay servo cannot reach its operating point at the corners in time for lock.
      - Wrong on the schematic. A multi-code jump overshoots the data band (R17), so the servo moves one step a bit, and the detector's span is set from the latch's decision times at every corner: the data band lies at codes 26 to 40 at typical, 18 to 34 at slow and 30 to 44 at fast, against a reset code of 32. In the CI run the slice locked within 68, 89 and 66 bits at tt, slow and fast.
      - lock_time at every corner, and the detector bench's code band at every corner.
+
+3 Third round: the whole slice as landed
+----------------------------------------
+
+The third round ran the landed slice with other data, injections, channels and eyes, and read the mismatch run. The findings below name what this landing did about each. R27 to R30 and R33 concern the loop and its model and are carried by the work on the real-number model, which is the tool for them. The mismatch figures are from `signoff sim signoff/duras.toml residual --corner tt --samples 8` on the schematic of this landing, the contribution figures from `make contribution`, and the clock-to-output figures from `signoff sim` at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and whether it exists
+   * - R25
+     - critical
+     - Under mismatch the flag balance and the decision balance part, and residual_mismatch reached 5.36 mV in sample 7.
+     - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The gap fell from 1.88 to 0.83 mV root sum of squares in the table, and the eight samples gave 1.37 to 2.33 mV of residual with gaps up to 1.06 mV, against 5.36 mV and 4.1 mV before.
+     - residual_mismatch, eight samples (CI); the contribution table (make contribution). The 1 mV gap aim is missed by 0.06 mV and listed (mismatch_gap).
+   * - R26
+     - major
+     - clk_to_output was 916 ps at slow, with 307 ps in the SR latch after a reset against 186 ps after a set.
+     - The SR latch drives bit up through one PMOS from setb and down through one NMOS from reset, so both edges pass one strong device and no device fights another. The clock buffer is twice as wide, the latch pair and tail 8 um, and the input inverters twice as wide.
+     - clk2q at every corner: 676 ps at slow on the schematic. srlatch_delay in the SR latch's own configuration. On the extracted core clk_to_output is 1020 ps at slow (listed).
+   * - R31
+     - major
+     - Matching the reset path alone leaves about 4 ps for the extracted wiring.
+     - The schematic budget of 680 ps at slow: clock buffer 108 ps (80 planned), latch to half-supply split 383 ps (400), inverter and SR latch 145 ps (160), in the breakdown at slow.
+     - clk2q at slow on the schematic (met) and srlatch_delay (145 ps extracted at slow, met). The extracted core misses (R34).
+   * - R32
+     - major
+     - A threefold cut of the gap leaves sample 7 near the limit once drawn.
+     - A worst-sample gap of 1 mV on the schematic and 0.4 ps of polarity skew from the drawn blocks.
+     - latch_skew in the latch's configuration: at most 0.03 ps on the extracted latch, with a planted spur on latp that the row catches. The worst gap is 1.06 mV (listed).
+   * - R34
+     - major
+     - Four blocks extracted one by one leave the routes between them ideal.
+     - duras_core is drawn as one cell with outp and outn, latp and latn routed as matched pairs (routes equal within 0.011 fF) and clki to the detector, and has a configuration of its own.
+     - core_clk_to_output in duras_core's configuration: 1020 ps at slow, listed. The slice rows move onto the extracted core once it meets this row.
+   * - R27, R28, R29, R30, R33
+     - critical to minor
+     - The loop on live data, its gain against eye size, lock before settling, a ones rule that cannot fire at 40 mV, and the model row's definition.
+     - Carried by the real-number model and its logic bench.
+     - Not built (signoff/pending).
+

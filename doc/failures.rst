@@ -110,3 +110,22 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 8.5 The searches stay at reltol=1e-4, because 1e-3 moved the detector balance by 0.31 mV at typical (1.375 against 1.687 mV). Across 1e-3, 1e-4, 1e-5 and a 2 ps step cap, single flag edges scatter by about 0.5 mV, so the detector balance carries about 0.3 mV of numerical scatter.
 
 8.6 Under mismatch the detector's own balance moves away from the decision balance, and the loop settles on the detector's point. Sample 7 of the development run froze at code 0 with its decision balance at 5.5 mV and its detector balance at 1.4 mV, a residual of 5.4 mV. This is the risk named in the plan's residual budget and is not repaired yet.
+
+7 Matching, speed and the drawn core
+------------------------------------
+
+7.1 A time difference between the polarities at one input level mixes an input offset with a polarity skew. The first latch skew row read an extracted 0.1 fF imbalance on xp as 1.2 ps, although the calibration cancels that offset. The contribution study and the latch skew bench take two levels and a run with the input shifted, which separates the two.
+
+7.2 A first driven SR latch put NOR gates on set and reset, and the weak input inverters, which set the threshold below the loser's dip, slowed from 41 to 90 to 135 ps at slow. The complements of set and reset are now single skewed inverters, and the input inverters are twice as wide at the same ratio.
+
+7.3 The faster latch narrowed the decision-time band of the PRBS7 levels from 15 to 8 ps at tt and to 5.5 ps at fast, so the detector's step is a third of the band. A 200-finger ramp tail brought the step under a quarter of the band but moved the band beyond code 63 at fast on the schematic. The step row is listed.
+
+7.4 The first drawn detector carried 73 fF of wiring on its ramp (41 fF after compaction) against 5 fF in the schematic, which adds some 70 ps of fixed delay. On the extracted detector the data band lies outside the code range at every corner, and centring it there moves it out of range on the schematic. The detector's rows are listed.
+
+7.5 With the preamplifier tails at L = 4u, the tail mirrors take some 15 ns after the supply ramp to reach their current at slow, and the clock-to-output bench lost its first three decisions. The bench now times its first edge at 60 ns.
+
+7.6 A 20 um metal5 spur planted on latp moved the latch offset beyond the 5 mV decisions of the skew bench, which voided the run instead of failing the skew row. The skew bench reports the 5 mV pair only when it decides right, and the planted spur is 16 um.
+
+7.7 The SR latch delay was first taken from latp crossing half the supply, which includes the common-mode fall of both latch outputs, and read 324 ps at slow. It is now taken from the split of the outputs, the end point of the latch in the clock-to-output budget.
+
+7.8 On the extracted core clock-to-output is 1020 ps at slow. latp, latn and clki are routed some 80 um into the drawn detector to reach its ports, which loads each latch output with about 34 fF and clki with 52 fF. The row is listed until the detector's sensing stage and ports sit at the edge next to the latch.

@@ -10,8 +10,8 @@
 # latp and latn see the same devices and the same wiring.
 #   name       kind  drain   gate  source  w(um)  l(um)  fingers
 set sense_sizes {
-    seen_p_p   pmos  done    latp  latn    1.0    0.13   1
-    seen_n_p   pmos  done    latn  latp    1.0    0.13   1
+    seen_p_p   pmos  done    latp  latn    1.5    0.13   1
+    seen_n_p   pmos  done    latn  latp    1.5    0.13   1
     seen_p_n   nmos  done    latp  stack1  0.3    0.26   1
     seen_p_m   nmos  stack1  latn  vss     0.3    0.26   1
     seen_n_n   nmos  done    latn  stack2  0.3    0.26   1
@@ -36,8 +36,8 @@ set sense_pitch 2.4
 set mos_sizes {
     ramp_p      pmos  ramp      clki      vdda       4      0.13   4
     ramp_n      nmos  ramp      clki      ramp_tail  2      0.13   2
-    clock_p     pmos  clock     ramp      vdda       6.4    0.13   4
-    clock_n     nmos  clock     ramp      vss        0.3    0.13   1
+    clock_p     pmos  clock     ramp      vdda       1.6    0.13   1
+    clock_n     nmos  clock     ramp      vss        0.8    0.13   1
     sample_b_p  pmos  sample_b  clock     vdda       0.6    0.13   1
     sample_b_n  nmos  sample_b  clock     vss        0.3    0.13   1
     sample_p    pmos  sample    sample_b  vdda       1.2    0.13   2
@@ -75,7 +75,7 @@ foreach bit {0 1 2 3 4 5} {
 # Starving mirror, 0.5 um fingers at one length
 set starve_finger  0.5
 set starve_length  0.5
-set tail_fingers   200
+set tail_fingers   85
 set tail_rows      5
 
 # Load units and sample capacitor
@@ -83,7 +83,7 @@ set tail_rows      5
 # allows.
 set unit_cap_w     1.15
 set unit_cap_l     1.14
-set sample_cap     3.4
+set sample_cap     2.8
 
 # ----------------------------------------------------------------------------
 # Load array

@@ -47,17 +47,18 @@ The latch hysteresis is found by bisection to 0.023 mV, so 0.02 mV means that no
 
 ## 3 Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 PDK under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 PDK under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints.
 
-Set up and run the lock bench at typical:
+Set up (the Python packages that the project imports), build the logic, the data records and the layouts, and run the lock bench at typical:
 
+    python3 -m pip install numpy pytest klayout
     make all && signoff sim signoff/duras.toml lock --corner tt
 
 Run the tests:
 
     make test
 
-CI runs `.ci/run`, which installs the packages, builds, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/.
+CI runs `.ci/run`, which installs the packages, builds, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. Two studies run outside CI and write their results to doc/: `make contribution` (the mismatch contributions) and `make crossings` (the block benches at the crossings of the ranges). The layout pictures in doc/ are made by `klayout -zz -r layout/plot.py -rd cells="duras_preamp duras_latch duras_srlatch duras_detector duras_core"` after `make layout`.
 
 ## 4 Files
 
@@ -65,10 +66,11 @@ The table below names the parts of the project.
 
 | Folder | Content |
 |---|---|
-| circuits/ | One block a file: duras_bias, duras_preamp, duras_trimdac, duras_latch, duras_srlatch, duras_detector, and the tops duras_slice and duras_top |
-| benches/ | ngspice decks of the block and slice benches, the bench channel and the fixtures |
+| circuits/ | One block a file: duras_bias, duras_preamp, duras_trimdac, duras_latch, duras_srlatch, duras_detector, the drawn core duras_core, and the tops duras_slice and duras_top |
+| layout/ | Magic Tcl scripts of the drawn blocks and the core, the EXTBlock step for the rppd resistors, and the picture script |
+| benches/ | ngspice decks of the block and slice benches, the bench channel, the fixtures, and the crossings configuration |
 | rtl/ | Calibration logic duras_cal and its d_cosim wrapper |
-| duras/ | Stimuli and measurements: PRBS, data records, waveform decoder, channel levels, balance searches, the lock command bench |
+| duras/ | Stimuli and measurements: PRBS, data records, waveform decoder, channel levels, balance searches, the lock command bench, the mismatch contribution study |
 | tests/ | pytest cases, the logic testbench (tests/logic/) and the planted faults (tests/faults/) |
-| signoff/ | Configuration, locked limits and the pending list |
-| doc/ | Design review, design failures and the CI time record |
+| signoff/ | The slice's configuration, one configuration for each drawn block and for the core, the locked limits, the corners of the drawn blocks and the pending list |
+| doc/ | Design review, design failures, mismatch contributions, crossings, CI time record and layout pictures |
