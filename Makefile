@@ -39,6 +39,7 @@ layout: $(BLOCKS:%=build/layout/%.gds) build/layout/duras_core.gds
 
 build/layout/duras_core.gds: $(BLOCKS:%=build/layout/%.gds) layout/extblock.py
 build/layout/duras_preamp.gds: layout/extblock.py
+build/layout/duras_latch.gds build/layout/duras_srlatch.gds: layout/geometry.tcl
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from duras.decoder import WaveformError, read_wrdata
+from duras.stimuli import COMMON_MODE
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,7 +28,6 @@ SHIFT        = 0.002
 BIT_TIME     = 2e-9
 FIRST_EDGE   = 20e-9
 EDGE         = 50e-12
-COMMON_MODE  = 0.8
 DELAY_CODE   = 32
 
 # Steps applied to one device at a time
