@@ -183,7 +183,7 @@ The third round ran the landed slice with other data, injections, channels and e
    * - R25
      - critical
      - Under mismatch the flag balance and the decision balance part, and residual_mismatch reached 5.36 mV in sample 7.
-     - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The gap fell from 1.88 to 0.70 mV root sum of squares in the table, and the eight samples gave 1.37 to 2.33 mV of residual with gaps up to 1.06 mV, against 5.36 mV and 4.1 mV before.
+     - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The table now gives 0.70 mV root sum of squares for the gap, and in a run on the schematic before the last detector resize the eight samples gave 1.37 to 2.33 mV of residual with gaps up to 1.06 mV, against 5.36 mV and 4.1 mV before.
      - residual_mismatch, eight samples (CI); the contribution table (make contribution). The 1 mV gap aim is missed by 0.06 mV and listed (mismatch_gap).
    * - R26
      - major
