@@ -5,6 +5,7 @@ DURAS bench channel pulse response into the preamplifier
 
 .include $ROOT/benches/duras_channel.spice
 .include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/duras_preamp.spice
 
 .param amplitude = 60m
 .param edge      = 50p

@@ -169,7 +169,7 @@ Four further cases came from reading the plan against the specification. Each is
 3 Third round: the whole slice as landed
 ----------------------------------------
 
-The third round ran the landed slice with other data, injections, channels and eyes, and read the mismatch run. The findings below name what this landing did about each. R27 to R30 and R33 concern the loop and its model and are carried by the work on the real-number model, which is the tool for them. The mismatch figures are from `signoff sim signoff/duras.toml residual --corner tt --samples 8` on the schematic of this landing, the contribution figures from `make contribution`, and the clock-to-output figures from `signoff sim` at slow.
+The third round ran the landed slice with other data, injections, channels and eyes, and read the mismatch run. The findings below name what this landing did about each. R27 to R30 and R33 concern the loop and its model and are carried by the work on the real-number model, which is the tool for them. The mismatch and clock-to-output figures are from the CI run of this landing, on the schematic core unless said otherwise, and the contribution figures from `make contribution`.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,8 @@ The third round ran the landed slice with other data, injections, channels and e
    * - R25
      - critical
      - Under mismatch the flag balance and the decision balance part, and residual_mismatch reached 5.36 mV in sample 7.
-     - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The table now gives 0.70 mV root sum of squares for the gap, and in a run on the schematic before the last detector resize the eight samples gave 1.37 to 2.33 mV of residual with gaps up to 1.06 mV, against 5.36 mV and 4.1 mV before.
-     - residual_mismatch, eight samples (CI); the contribution table (make contribution). The 1 mV gap aim is missed by 0.06 mV and listed (mismatch_gap).
+     - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The table now gives 0.70 mV root sum of squares for the gap, and in the CI run the eight samples gave 1.37 to 2.49 mV of residual with gaps up to 1.25 mV, against 5.36 mV and 4.1 mV before.
+     - residual_mismatch, eight samples (CI); the contribution table (make contribution). The 1 mV gap aim is missed in samples 7 and 8 (1.25 and 1.13 mV) and listed (mismatch_gap).
    * - R26
      - major
      - clk_to_output was 916 ps at slow, with 307 ps in the SR latch after a reset against 186 ps after a set.
@@ -194,12 +194,12 @@ The third round ran the landed slice with other data, injections, channels and e
      - major
      - Matching the reset path alone leaves about 4 ps for the extracted wiring.
      - The schematic budget of 680 ps at slow: clock buffer 108 ps (80 planned), latch to half-supply split 383 ps (400), inverter and SR latch 145 ps (160), in the breakdown at slow.
-     - clk2q at slow on the schematic (met) and srlatch_delay (145 ps extracted at slow, met). The extracted core misses (R34).
+     - clk2q at slow on the schematic (met) and srlatch_delay (131 ps extracted at slow, met). The extracted core misses (R34).
    * - R32
      - major
      - A threefold cut of the gap leaves sample 7 near the limit once drawn.
      - A worst-sample gap of 1 mV on the schematic and 0.4 ps of polarity skew from the drawn blocks.
-     - latch_skew in the latch's configuration: at most 0.03 ps on the extracted latch, with a planted spur on latp that the row catches. The worst gap is 1.06 mV (listed).
+     - latch_skew in the latch's configuration: at most 0.03 ps on the extracted latch, with a planted spur on latp that the row catches. The worst gap is 1.25 mV (listed).
    * - R34
      - major
      - Four blocks extracted one by one leave the routes between them ideal.
