@@ -4,26 +4,36 @@ CI time
 1 Wall time
 -----------
 
-The CI run of `.ci/run` on a clean clone on 2026-12-22 at 17:48 UTC took 1623 s of wall time on 8 cores and 193 minutes of CPU, including the logic build, the pytest suite (65 cases in 12 s) and `signoff run signoff/duras.toml` with its planted fault. The plan's budget is 30 minutes on 8 cores, so the run fits it with about 3 minutes to spare. The residual bench alone took 131 CPU minutes of it.
+The CI run of `.ci/run` on a clean clone on 2026-12-23 at 00:55 UTC took 1994 s of wall time on 8 cores, including the logic build, the five layouts, the pytest suite (77 cases in 12 s) and `signoff run` on the six configurations in signoff/, which `.ci/run` starts side by side. The specification aims CI at 30 minutes on 8 cores, so this run is about 3 minutes over the aim. The slice configuration alone took 1861 s in its spec group, and the residual bench is its longest part. The slice rows still simulate the schematic core; the extracted core will lengthen every slice run.
 
 2 Bench minutes
 ---------------
 
-The table gives the time of each bench at one corner in that run, taken from its run folder, against the plan's estimate. Every ngspice run is one thread, and signoff ran eight at a time.
+The table gives the time of each slice bench at one corner in that run, taken from the first and last files of its run folder. Every ngspice run is one thread, and the six configurations shared the 8 cores.
 
-========== ======== ======== ======== ====================================
-Bench      tt (s)   slow (s) fast (s) Plan, minutes at one corner
-========== ======== ======== ======== ====================================
-residual   717      680      735      7, and 8 samples at tt of 705 to 734 s
-lock       486      489      511      3
-lock_1g    340      260      317      under 3
-power      254      209      224      under 3
-trim       53       49       38       under 3
-detector   59       54       55       not in the plan
-latch      38       37       38       not in the plan
-clk2q      18       18       21       under 3
-channel    19       19       19       not in the plan
-startup    1        1        1        under 3
-========== ======== ======== ======== ====================================
+========== ======== ======== ======== ===================================
+Bench      tt (s)   slow (s) fast (s) Note
+========== ======== ======== ======== ===================================
+residual   963      915      958      8 samples at tt, 963 s for sample 1
+lock       546      505      540
+lock_1g    382      302      386
+power      258      249      275
+trim       105      101      92       loads the core since this landing
+clk2q      34       35       36       first timed edge at 60 ns
+channel    18       19       18
+startup    4        4        4
+========== ======== ======== ======== ===================================
 
-The lock bench is nearly three times its estimate and the residual bench nearly twice. The whole slice with its logic simulates at about 0.75 s per ns of a 650 ns record, against the plan's 0.4 s per ns, although its transient runs at reltol=1e-3 and its DC nulls run apart from it. The residual searches stay at reltol=1e-4, because 1e-3 moved the detector balance by 0.3 mV. The planted fault reruns the trim bench at the three corners, 46 s in all.
+The drawn blocks' configurations finished within the first 8 minutes of the sign-off stage. The table gives the time of their groups.
+
+============== ======== ========= =========================================
+Configuration  DRC (s)  Spec (s)  Note
+============== ======== ========= =========================================
+duras_preamp   40       27
+duras_latch    38       170       and 76 s for the planted spur on latp
+duras_srlatch  36       106
+duras_detector 36       259
+duras_core     39       160       slice clock-to-output on the extracted core
+============== ======== ========= =========================================
+
+Against the earlier record the residual runs grew from about 12 to 16 minutes each. The other configurations ran beside them and the preamplifier's tails and the latch are larger in this landing; no run separated the two causes. The residual bench remains the lever for the 30-minute aim.
