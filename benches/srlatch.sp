@@ -1,4 +1,4 @@
-SR latch delay from the falling latch output to bit
+SR latch delay from the split of the latch outputs to bit
 * ============================================================================
 * srlatch.sp    SR latch delay behind the real StrongARM latch
 * ============================================================================
