@@ -56,12 +56,16 @@ contribution: all
 
 # Shortest block benches at the crossings of the ranges
 CROSSINGS = slow_hot fast_cold slow_passives_fast fast_passives_slow
+# Every run is made, then the target fails if any of them did.
 crossings: all
 	mkdir -p build/crossings
+	status=0; \
 	for corner in $(CROSSINGS); do for bench in startup trim preamp latch detector clk2q; do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --schematic \
-	    --out build/crossings/$$bench/$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
-	done; done
+	    --out build/crossings/$$bench/$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || { echo "failed: $$bench at $$corner, see build/crossings/$$bench.$$corner.log"; status=1; }; \
+	done; done; \
+	exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

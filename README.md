@@ -47,7 +47,7 @@ The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-
 | srlatch_delay, outputs split by half the supply to bit (ps) | at most 160 | 66 | 131 | 37 | extracted SR latch |
 | detector_step and detector_monotonic | at most 0.25, at least 0 ps | no figure | no figure | no figure | extracted detector |
 
-On the extracted detector the data band lies outside the delay code range, so its bench gives no figure, and clock-to-output misses at slow on the extracted core. Both are listed in signoff/pending with their reasons. On the schematic the detector's largest step is 0.32, 0.27 and 0.37 of the data band (`signoff sim signoff/duras_detector.toml detector --schematic` at each corner). The latch hysteresis is found by bisection to 0.023 mV. The drawn blocks are DRC clean and LVS matched in the same run. The model rows, the logic bench, reset test and flow, and the datasheet are not built yet.
+On the extracted detector the data band lies outside the delay code range, so its bench gives no figure, and clock-to-output misses at slow on the extracted core. Both are listed in signoff/pending with their reasons. On the schematic the detector's largest step is 0.32, 0.27 and 0.37 of the data band (`signoff sim signoff/duras_detector.toml detector --schematic` at each corner). The schematic core carries no wire estimates inside, because its four blocks dropped theirs when they were drawn, so its figures are optimistic against the extracted core's. The latch hysteresis is found by bisection to 0.023 mV. The drawn blocks are DRC clean and LVS matched in the same run. The model rows, the logic bench, reset test and flow, and the datasheet are not built yet.
 
 The table gives the drawn cells' sizes and extracted wiring capacitance from the same run.
 
