@@ -171,7 +171,7 @@ let step_max_ps = vecmax(steps)*1e12
 let step_min_ps = vecmin(steps)*1e12
 let band_low_ps = band_low*1e12
 let band_high_ps = band_high*1e12
-let step_ratio = step_max_ps/(band_high_ps - band_low_ps)
+let latch_step_ratio = step_max_ps/(band_high_ps - band_low_ps)
 let power_uw = -current*supply*1e6
 if missing eq 0
   echo delay_min_ps = $&delay_min_ps
@@ -181,7 +181,7 @@ if missing eq 0
   echo step_min_ps = $&step_min_ps
   echo band_low_ps = $&band_low_ps
   echo band_high_ps = $&band_high_ps
-  echo step_ratio = $&step_ratio
+  echo latch_step_ratio = $&latch_step_ratio
   echo power_uw = $&power_uw
 else
   echo error: a delayed clock edge, a decision or a flag was not found in the sweep
@@ -206,9 +206,20 @@ while k lt 2
 end
 let code_band_low = edges[1]
 let code_band_high = edges[0]
+* The detector sees a decision once the outputs have split by a PMOS
+* threshold, and that time spreads over the levels some three to five times
+* more than the mid-supply crossing above, which the common-mode fall of
+* both outputs sets. The step is judged against the spread it must resolve,
+* the delays at the far and near flag edges.
 if missing eq 0 and edges[0] ge 0 and edges[1] ge 0
+  let low_at = (delays[floor(code_band_low)] + delays[ceil(code_band_low)])/2
+  let high_at = (delays[floor(code_band_high)] + delays[ceil(code_band_high)])/2
+  let flag_band_ps = (high_at - low_at)*1e12
+  let step_ratio = step_max_ps/flag_band_ps
   echo code_band_low = $&code_band_low
   echo code_band_high = $&code_band_high
+  echo flag_band_ps = $&flag_band_ps
+  echo step_ratio = $&step_ratio
 else
   echo error: the data band lies outside the code range
 end

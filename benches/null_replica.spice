@@ -8,6 +8,10 @@
 
 .include $ROOT/benches/fixtures.spice
 
+* The replica's preamplifier is the schematic, which equals the drawn one at
+* DC, because the extraction adds capacitance only.
+.include $ROOT/circuits/duras_preamp.spice
+
 Vreplica  replica_supply 0 {vdd}
 Vrcm      replica_cm     0 0.8
 Vrdm      replica_dm     0 0

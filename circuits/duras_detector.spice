@@ -27,7 +27,7 @@ Xdiode      idly      idly     vss       vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17
 *-----------------------------------------------------------------------------
 Xramp_p     ramp      clki     vdda      vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ recharges the full load within the low phase
 Xramp_n     ramp      clki     ramp_tail vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ switch, well above the starved current
-Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=42.5u l=0.5u ng=85 as=8.2p ad=8.1p ps=76u pd=74u          $ 85 fingers, 340 uA, sets the step
+Xramp_tail  ramp_tail idly     vss       vss  sg13_lv_nmos w=47.5u l=0.5u ng=95 as=9.2p ad=9.1p ps=85u pd=83u          $ 95 fingers, 380 uA, sets the step
 
 * select drivers and plate followers
 * The units of one bit share a plate, in groups of eight at most for the
@@ -168,7 +168,6 @@ Xbusy_p     busy      done     vdda      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p
 * delay does not depend on the flag.
 Xsample_b_p sample_b  clock    vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xsample_b_n sample_b  clock    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_c   sample_b  vss      cap_cmim w=2.8u l=2.8u                                                                  $ 12 fF, centres the data band on code 32
 Xsample_p   sample    sample_b vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ drives four clock gates
 Xsample_n   sample    sample_b vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Clock buffer
 * ----------------------------------------------------------------------------
-* Twice the first build's widths, for about 105 ps from clk to clki at slow.
-XMbn1 clkb clk  vss  vss  sg13_lv_nmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u  pd=6.28u
-XMbp1 clkb clk  vdda vdda sg13_lv_pmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+* Three times the first build's widths, because the drawn latch's own clki
+* wiring is some 40 fF; about 100 ps from clk to clki at slow.
+XMbn1 clkb clk  vss  vss  sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u  pd=9.08u
+XMbp1 clkb clk  vdda vdda sg13_lv_pmos w=8.4u l=0.13u as=2.856p ad=2.856p ps=17.48u pd=17.48u
 * drives the tail, five reset gates, the detector and the logic clock
-XMbn2 clki clkb vss  vss  sg13_lv_nmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-XMbp2 clki clkb vdda vdda sg13_lv_pmos w=16u  l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
+XMbn2 clki clkb vss  vss  sg13_lv_nmos w=12u  l=0.13u as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
+XMbp2 clki clkb vdda vdda sg13_lv_pmos w=24u  l=0.13u as=8.16p  ad=8.16p  ps=48.68u pd=48.68u
 
 * ----------------------------------------------------------------------------
 * Tail and input pair
@@ -31,12 +32,12 @@ XMin xn   inn  tail vss sg13_lv_nmos w=8u   l=0.2u  as=2.72p ad=2.72p ps=16.68u 
 * ----------------------------------------------------------------------------
 * L = 0.2u has a lower threshold and more current near mid-rail than 0.13u,
 * which matters at 1.08 V where both devices regenerate near threshold. The
-* width is set by matching, because this pair's mismatch skews one polarity.
-XMnp latp latn xp   vss  sg13_lv_nmos w=6u   l=0.2u  as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMnn latn latp xn   vss  sg13_lv_nmos w=6u   l=0.2u  as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* sized to keep the losing output above vdda/2 at typical
-XMpp latp latn vdda vdda sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMpn latn latp vdda vdda sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* drawn core's wiring adds some 20 fF to each output, so both pairs are twice
+* the width that matching needs, for the clock-to-output time at slow.
+XMnp latp latn xp   vss  sg13_lv_nmos w=12u  l=0.2u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMnn latn latp xn   vss  sg13_lv_nmos w=12u  l=0.2u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMpp latp latn vdda vdda sg13_lv_pmos w=5u   l=0.13u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMpn latn latp vdda vdda sg13_lv_pmos w=5u   l=0.13u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 
 * ----------------------------------------------------------------------------
 * Reset

@@ -4,7 +4,7 @@ Crossings
 1 Corners
 ---------
 
-The sign-off corners keep process, supply, temperature and the passives together. The shortest bench of each block was also run at four crossings of the specification's ranges, on the schematic of the landing that added this record, with `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --schematic` (the commands of `make crossings`, run four at a time). The corners are listed below.
+The sign-off corners keep process, supply, temperature and the passives together. The shortest bench of each block was also run at four crossings of the specification's ranges, on the schematic of the landing that added this record, with `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --schematic` (the commands of `make crossings`, run four at a time). The corners are listed below. These runs predate the later change that doubled the latch's cross-coupled pairs, widened its clock buffer by half and removed the detector's sample capacitor for a 95-finger ramp tail, and they were not repeated after it.
 
 ================== ======= ======== ============ =================
 Corner             Process Supply   Temperature  Resistors and MIM

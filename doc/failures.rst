@@ -118,7 +118,7 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.2 A first driven SR latch put NOR gates on set and reset, and the weak input inverters, which set the threshold below the loser's dip, slowed from 41 to 90 to 135 ps at slow. The complements of set and reset are now single skewed inverters, and the input inverters are twice as wide at the same ratio.
 
-7.3 The faster latch narrowed the decision-time band of the PRBS7 levels from 15 to 8 ps at tt and to 5.5 ps at fast, so the detector's step is a third of the band. A 200-finger ramp tail brought the step under a quarter of the band but moved the band beyond code 63 at fast on the schematic. The step row is listed.
+7.3 The faster latch narrowed the decision-time band of the PRBS7 levels from 15 to 8 ps at tt and to 5.5 ps at fast, so the detector's step is a third of the band. A 200-finger ramp tail brought the step under a quarter of the band but moved the band beyond code 63 at fast on the schematic. The step row was listed until the change in 7.15.
 
 7.4 The first drawn detector carried 73 fF of wiring on its ramp (41 fF after compaction) against 5 fF in the schematic, which adds some 70 ps of fixed delay. On the extracted detector the data band lies outside the code range at every corner, and centring it there moves it out of range on the schematic. The detector's rows are listed.
 
@@ -128,4 +128,26 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.7 The SR latch delay was first taken from latp crossing half the supply, which includes the common-mode fall of both latch outputs, and read 324 ps at slow. It is now taken from the split of the outputs, the end point of the latch in the clock-to-output budget.
 
-7.8 On the extracted core clock-to-output is 1020 ps at slow. latp, latn and clki are routed some 80 um into the drawn detector to reach its ports, which loads each latch output with about 34 fF and clki with 52 fF. The row is listed until the detector's sensing stage and ports sit at the edge next to the latch.
+7.8 On the extracted core clock-to-output was 1020 ps at slow. latp, latn and clki were routed some 80 um into the drawn detector to reach its ports, which loaded each latch output with about 34 fF and clki with 52 fF. The detector is now drawn mirrored, with its sensing stage and ports at the edge that faces the latch, and the figure fell to 885 ps.
+
+7.9 Magic's sideways turned the paint and the load units of the detector but left the generated devices where they were, when all of them were selected at once. The detector's top cell now holds the drawn body as one instance, turned, and labels each port on a patch of its own metal.
+
+7.10 In the mirrored detector the sensing PMOS reached tracks at the bottom of the flip-flop channel through 8 um stubs, which coupled latp to latn by 5 fF. The sensing tracks now lie at the top of the channel with done between latp and latn, and the coupling inside the detector is 1.3 fF.
+
+7.11 An extension of the latn track, meant to even its coupling to done with that of latp, left the two outputs 0.2 to 0.8 fF apart in load. The latch skew bench on the drawn latch, SR latch and detector read it as an offset of 2 to 4 mV, and clock-to-output at 5 mV differed by 66 ps between the polarities at slow. Both tracks now start at the sensing stage's first column, and the bench gives at most 0.04 ps of skew and 0.1 mV of offset.
+
+7.12 The rerouted core first shorted slow to vss, because the slow track lay at the height of the core's vss shield beside latp. The slow track is now the lowest of its channel.
+
+7.13 With the sensing stage at the edge, clock-to-output was still 885 ps at slow. Removing all wiring on latp and latn from the extracted netlist gave 644 ps, and removing only their mutual 4.7 fF gave 788 ps, so the latch pairs were too weak for the drawn loads. The cross-coupled pairs are twice as wide (824 ps) and the clock buffer half as wide again (788 ps, met). Moving the ramp's drivers next to the latch to shorten clki gained 2 ps and lengthened the ramp, and was undone.
+
+7.14 The 12 fF sample capacitor that centred the schematic detector's data band added too much delay once the drawn ramp carried its wiring, and the band fell below code 0 at every corner. The capacitor is removed and the ramp tail is 95 fingers. On the extracted detector the band now spans codes 24 to 39 at tt and slow and 28 to 43 at fast.
+
+7.15 The detector's step was judged against the spread of the latch outputs' mid-supply crossings over the PRBS7 levels. That crossing is set mostly by the common-mode fall of both outputs, and its spread is a third to a fifth of the spread of the time at which the outputs split by a PMOS threshold, which is what the detector resolves: on the schematic at fast the near and far flags change 16 codes apart while the mid-supply spread is 3 codes. The bench now judges the step against the delay between the far and the near flag edges and prints the older ratio as latch_step_ratio.
+
+7.16 With its extracted wiring the slice takes some 700 uW at tt against the 600 uW of the specification. The drawn latch carries 47 fF of wiring on clki and 12 fF on each of xp, xn, latp and latn, and the detector 41 fF on its ramp. The power row is listed.
+
+7.17 The extracted core is flat, so the null replica, which instances duras_preamp on its own, found no such subcircuit. The replica includes the preamplifier's schematic, which equals the drawn one at DC, because the extraction adds capacitance only.
+
+7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. The study evens one coupling at a time in a copy of the extracted netlist and reads the busy edges as the contribution study does; it runs outside CI.
+
+7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. In that run 98 % of the settled flags fall on decisions of one value, and the detector's slow output changes 1.2 to 1.4 ns after the rising clock edge, close to the falling edge of clki on which the logic reads it. The cause is not confirmed, and the rows are listed.

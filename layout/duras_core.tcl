@@ -41,7 +41,7 @@ set escapes {
     Xdetector  vdda    left
     Xdetector  vss     left
     Xdetector  idly    down
-    Xdetector  slow    right
+    Xdetector  slow    left
 }
 
 # ----------------------------------------------------------------------------
@@ -59,6 +59,7 @@ set core_margin      1.00
 set pair_spread      1.80
 set shield_offset    1.20
 set step_inset       1.00
+set output_balance   {latp 3.5 latn 0.0}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -316,6 +317,7 @@ set column_list {
     dly2   1
     dly1   1
     dly0   1
+    slow   2
 }
 set stack_right [expr {max([edge Xlatch right], [edge Xsrlatch right])}]
 set x [expr {$stack_right + $block_gap}]
@@ -371,7 +373,9 @@ foreach {net latch_port} {outp inp outn inn} {
 # track, so both nets cross the lower shield once, the upper shield once and
 # the other net once. Both tracks start left of the SR latch inputs, and the
 # one whose detector port lies nearer the detector edge starts further left
-# by the difference, so the two are equally long.
+# by the difference, so the two are equally long. latp then runs on by
+# output_balance, because the detector's sensing stage leaves latn with
+# some 0.3 fF more, which the latch reads as an offset.
 set track_left [expr {[lindex [port_of Xsrlatch latp] 1] - $pitch}]
 set far_port [expr {max($det_x(latp), $det_x(latn))}]
 set x_step [expr {max(min([lindex [port_of Xdetector latp] 1], \
@@ -383,7 +387,7 @@ foreach net {latp latn} {
     stack $x_riser $track($net) 3 4
     vwire metal4 $x_drop [expr {[edge Xsrlatch bottom] + 0.2}] $track($net)
     stack $x_drop $track($net) 3 4
-    set x_left [expr {$track_left - ($far_port - $det_x($net))}]
+    set x_left [expr {$track_left - ($far_port - $det_x($net)) - [dict get $output_balance $net]}]
     hwire metal3 $track($net) $x_left $x_step
     vwire metal3 $x_step $track($net) $port_y($net)
     hwire metal3 $port_y($net) $x_step [lindex [port_of Xdetector $net] 1]
@@ -410,7 +414,7 @@ lassign $exit(Xlatch,clk) - x_start y_clk
 hwire metal3 $y_clk $x_start [inside $core_left left]
 
 # ----------------------------------------------------------------------------
-# Delay code and detector outputs
+# Delay code and detector output
 # ----------------------------------------------------------------------------
 foreach bit {0 1 2 3 4 5} {
     lassign $exit(Xdetector,dly$bit) - x_end y
@@ -428,9 +432,11 @@ if {$x < $x_bus + $pitch} {
 vwire metal3 $x $y [inside $core_bottom bottom]
 set bottom_port(idly) $x
 
-lassign $exit(Xdetector,slow) - x y
-hwire metal3 $y $x [inside $core_right right]
-set right_port(slow) $y
+lassign $exit(Xdetector,slow) - x_end y
+hwire metal3 $y $column(slow) $x_end
+stack $column(slow) $y 3 4
+vwire metal4 $column(slow) $y [inside $core_top top]
+set top_port(slow) $column(slow)
 
 lassign [port_of Xsrlatch bit] - x y
 vwire metal4 $x $y [inside $core_top top]
@@ -502,10 +508,6 @@ foreach net $core_ports {
         set x $top_port($net)
         label_port $net metal4 [expr {$x - $half}] [expr {$core_top - $edge_depth}] \
             [expr {$x + $half}] $core_top $index
-    } elseif {[info exists right_port($net)]} {
-        set y $right_port($net)
-        label_port $net metal3 [expr {$core_right - $edge_depth}] [expr {$y - $half}] \
-            $core_right [expr {$y + $half}] $index
     } elseif {$net eq "clk"} {
         label_port $net metal3 $core_left [expr {$y_clk - $half}] \
             [expr {$core_left + $edge_depth}] [expr {$y_clk + $half}] $index

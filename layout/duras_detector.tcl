@@ -75,15 +75,15 @@ foreach bit {0 1 2 3 4 5} {
 # Starving mirror, 0.5 um fingers at one length
 set starve_finger  0.5
 set starve_length  0.5
-set tail_fingers   85
+set tail_fingers   95
 set tail_rows      5
 
-# Load units and sample capacitor
+# Load units
 # The schematic's unit of 1.15 x 1.14 um is the least area that rule MIM.f
 # allows.
 set unit_cap_w     1.15
 set unit_cap_l     1.14
-set sample_cap     2.8
+set port_marks     {}
 
 # ----------------------------------------------------------------------------
 # Load array
@@ -117,8 +117,8 @@ foreach bit {0 1 2 3 4 5} {
     lappend driver_pmos select${bit}_p tie${bit}_p
 }
 set driver_nmos {ramp_n clock_n sample_b_n sample_n}
-set flop_pmos {busy_p hold_p first_p second_p third_p sampled_p keep_p slow_p}
-set flop_nmos {busy_n first_n second_n1 second_n2 third_n1 third_n2 sampled_n keep_n slow_n}
+set flop_pmos {hold_p first_p second_p third_p sampled_p keep_p slow_p busy_p}
+set flop_nmos {first_n second_n1 second_n2 third_n1 third_n2 sampled_n keep_n slow_n busy_n}
 
 # ----------------------------------------------------------------------------
 # Drawing rules
@@ -128,6 +128,7 @@ set cap_pitch_y   1.74
 set column_pitch  5.7
 set bit_gap       4.0
 set track_pitch   0.6
+set track_shift   {done 0.065}
 set track_width   0.3
 set pad           0.4
 set column_gap    0.55
@@ -187,10 +188,9 @@ proc stack {x y from to} {
     }
 }
 
+# Ports are labelled on the mirrored top cell, so here they are only noted.
 proc label_port {name layer x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    label $name c $layer
-    port make
+    lappend ::port_marks [list $name $layer $x $y]
 }
 
 proc label_position {name} {
@@ -338,7 +338,7 @@ proc device_span {device} {
 # {net x} pairs stretch a track to reach x. Returns the tracks, where each
 # starts, the rail heights and the right edge.
 proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
-    global track_pitch track_width
+    global track_pitch track_width track_shift
     set gate_n [expr {$bottom + 2.4}]
     set first_track [expr {$gate_n + 1.0}]
     set gate_p [expr {$first_track + ([llength $order] - 1) * $track_pitch + 1.0}]
@@ -408,7 +408,8 @@ proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
     set spread {}
     set index 0
     foreach net $order {
-        dict set tracks $net [expr {$first_track + $index * $track_pitch}]
+        set shift [expr {[dict exists $track_shift $net] ? [dict get $track_shift $net] : 0.0}]
+        dict set tracks $net [expr {$first_track + $index * $track_pitch + $shift}]
         incr index
     }
     set loose {}
@@ -432,13 +433,16 @@ proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
         dict lappend spread $net $x
     }
     set starts {}
+    set ends {}
     dict for {net xs} $spread {
         set start [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set end   [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
         dict set starts $net $start
-        hwire metal3 [dict get $tracks $net] $start [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $track_width
+        dict set ends $net $end
+        hwire metal3 [dict get $tracks $net] $start $end $track_width
     }
-    return [dict create tracks $tracks starts $starts vss $vss_y vdda $vdda_y left $left right $right \
-        loose $loose placed $placed]
+    return [dict create tracks $tracks starts $starts ends $ends vss $vss_y vdda $vdda_y left $left \
+        right $right loose $loose placed $placed]
 }
 
 # Metal1 rails with substrate and well ties, 0.6 um wide, centred on the
@@ -475,7 +479,7 @@ proc build_unit {} {
         [expr {$x + $half_w + 0.25}] [expr {$y + $half_l + 0.25}]
     rect metal5 0 0 [expr {2 * $x}] [expr {2 * $y}]
     property FIXED_BBOX [list 0 0 [internal [expr {2 * $x}]] [internal [expr {2 * $y}]]]
-    load duras_detector
+    load duras_detector_body
 }
 
 # ============================================================================
@@ -587,31 +591,6 @@ proc build_starve {right bottom} {
 }
 
 # ============================================================================
-# Sample capacitor
-# ============================================================================
-# Bottom plate up a Metal5 tab to the vss rail above, top plate on sample_b
-# through a TopMetal1 island beside the tab. The top contact is painted
-# over the whole capacitor, as in the load unit. Returns the island's
-# TopVia1.
-proc build_sample_cap {x y vss_y} {
-    global sample_cap
-    set half [expr {$sample_cap / 2.0}]
-    box values [internal [expr {$x - $half - 0.6}]] [internal [expr {$y - $half - 0.6}]] \
-        [internal [expr {$x - $half - 0.6}]] [internal [expr {$y - $half - 0.6}]]
-    magic::gencell sg13g2::cap_cmim sample_c w $sample_cap l $sample_cap wmin $sample_cap lmin $sample_cap
-    rect mimcc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set island_y [expr {$y + $half + 1.5}]
-    set cover    [expr {max(0.82, $half + 0.25)}]
-    rect metal6 [expr {$x - $cover}] [expr {$y - $cover}] [expr {$x + $cover}] [expr {$island_y + 0.63}]
-    square via5 $x $island_y 0.62
-    stack $x $island_y 4 5
-    set tab_x [expr {$x - 1.2}]
-    rect metal5 [expr {$tab_x - 0.5}] [expr {$y - $half - 0.6}] [expr {$tab_x + 0.5}] [expr {$vss_y + 0.15}]
-    stack $tab_x $vss_y 1 5
-    return [dict create x $x y $island_y]
-}
-
-# ============================================================================
 # Top cell
 # ============================================================================
 # Every output goes to build/layout, and an earlier run's cells must not be
@@ -622,14 +601,14 @@ foreach stale [glob -nocomplain duras_detector*.mag duras_detector*.gds] {
     file delete $stale
 }
 
-load duras_detector
+load duras_detector_body
 cellname delete (UNNAMED)
 select top cell
 edit
 units internal
 snap internal
 build_unit
-load duras_detector
+load duras_detector_body
 select top cell
 edit
 
@@ -750,11 +729,10 @@ vwire metal4 $ramp_x [expr {[dict get $driver_tracks ramp] - 0.15}] [expr {$cap_
 via 4 $ramp_x $cap_y0
 
 # ----------------------------------------------------------------------------
-# Starving mirror and sample capacitor, under the strip
+# Starving mirror, under the strip
 # ----------------------------------------------------------------------------
 # The tail column rises straight into the ramp_tail track, the lowest one,
-# and the sample capacitor's link into sample_b, the next, so that neither
-# meets a stub coming down from the PMOS row.
+# so that it meets no stub coming down from the PMOS row.
 set ramp_n_x   [lindex [dict get [lindex [dict get [dict get $driver placed] ramp_n] 0] contacts] end]
 set starve_top [expr {$driver_vss - 1.1}]
 set starve [build_starve [expr {$ramp_n_x + 1.0}] [expr {$starve_top - 14.5}]]
@@ -763,41 +741,35 @@ vwire metal3 $tail_x [expr {$starve_top - 3.0}] [expr {[dict get $driver_tracks 
 hwire metal3 [dict get $driver_tracks ramp_tail] [expr {$tail_x - 0.15}] [expr {[dict get $driver starts ramp_tail] + 0.3}] 0.3
 vwire metal1 [dict get $starve vss] [expr {$starve_top - 1.0}] $driver_vss 0.3
 
-set cap_x [expr {$tail_x + 2.6}]
-set sample_island [build_sample_cap $cap_x [expr {$driver_vss - 3.0}] $driver_vss]
-set sample_b_y [dict get $driver_tracks sample_b]
-hwire metal3 $sample_b_y [expr {$cap_x - 0.15}] [expr {[dict get $driver starts sample_b] + 0.3}] 0.3
-via 3 $cap_x $sample_b_y
-vwire metal4 $cap_x [dict get $sample_island y] [expr {$sample_b_y + 0.15}] 0.3
-
 # ----------------------------------------------------------------------------
-# Sensing stage and flip-flop strip, beside the array
+# Flip-flop and sensing strip, beside the array
 # ----------------------------------------------------------------------------
-# Both sensing rows share one axis, and each latch output's track lies
-# between it and its own stack. The latn track runs on past latp's end,
-# because the stubs that come down to latp from the PMOS row cross the latn
-# track, and the extra length evens the two to within 0.1 fF.
-set sense_left [expr {$flop_left + $link_margin}]
-set sense_right [expr {$sense_left + 4 * $sense_pitch}]
-set latn_reach  2.8
+# The sensing stage ends the strip at the block's edge, where latp and latn
+# enter, so the latch outputs reach it without crossing the block. Both
+# sensing rows share one axis, and each latch output's track lies between
+# it and its own stack. The sensing tracks lie at the top of the channel,
+# because the long stubs of the 3 um PMOS coupled latp to latn when they ran
+# down to the bottom, and done runs between them. Both tracks start at the
+# sensing stage's first column, so that they run equally far beside done.
+set port_x      [expr {[dict get $driver right] - 0.3}]
+set sense_right [expr {$port_x - 0.6}]
+set sense_left  [expr {$sense_right - 4 * $sense_pitch}]
 foreach row {pmos nmos} {
-    set entries {}
+    set entries [list [list skip [expr {$flop_left + $link_margin}]]]
+    foreach name [set flop_$row] {
+        lappend entries [list $name 0]
+    }
     set index 0
     foreach entry [set sense_$row] {
         lappend entries [list skip [expr {$sense_left + $index * $sense_pitch}]] $entry
         incr index
     }
-    lappend entries [list skip [expr {$sense_right + 0.4}]]
-    foreach name [set flop_$row] {
-        lappend entries [list $name 0]
-    }
     set ${row}_row $entries
 }
-set flop_order {stack1 latp latn stack2 done busy hold first sample second evaluate third pass sampled slow}
+set flop_order {slow busy hold first sample second evaluate third pass sampled stack1 latp done latn stack2}
 set flop_bottom [expr {$driver_vdda + 1.4}]
 set flop [build_strip $flop_left $flop_bottom $pmos_row $nmos_row $flop_order $sizes \
-    [list latp [expr {$flop_left + 0.3}] latn [expr {$flop_left + 0.3}] \
-        latp [expr {$sense_right + 0.2}] latn [expr {$sense_right + 0.2 + $latn_reach}] sample $sample_x]]
+    [list latp $port_x latn $port_x latp $sense_left latn $sense_left sample $sample_x]]
 set flop_tracks [dict get $flop tracks]
 
 # links between the strips
@@ -816,16 +788,19 @@ foreach net {vss vdda} {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-label_port vdda  metal1 [expr {$left + 0.5}] $driver_vdda
-label_port vss   metal1 [expr {$left + 0.5}] $driver_vss
-label_port clki  metal3 [expr {[dict get $driver starts clki] + 0.02}] [dict get $driver_tracks clki]
+# Every port but idly sits at the right end of its track or rail, the edge
+# that faces the latch once the block is mirrored.
+set right [dict get $driver right]
+label_port vdda  metal1 [expr {$right - 0.5}] $driver_vdda
+label_port vss   metal1 [expr {$right - 0.5}] $driver_vss
+label_port clki  metal3 [expr {[dict get $driver ends clki] - 0.15}] [dict get $driver_tracks clki]
 label_port idly  metal3 [dict get $starve idly] [expr {$starve_top - 12.0}]
 foreach bit {0 1 2 3 4 5} {
-    label_port dly$bit metal3 [expr {[dict get $driver starts dly$bit] + 0.02}] [dict get $driver_tracks dly$bit]
+    label_port dly$bit metal3 [expr {[dict get $driver ends dly$bit] - 0.15}] [dict get $driver_tracks dly$bit]
 }
-label_port latp  metal3 [expr {$flop_left + 0.3}] [dict get $flop_tracks latp]
-label_port latn  metal3 [expr {$flop_left + 0.3}] [dict get $flop_tracks latn]
-label_port slow  metal3 [expr {[dict get $flop starts slow] + 0.02}] [dict get $flop_tracks slow]
+label_port latp  metal3 $port_x [dict get $flop_tracks latp]
+label_port latn  metal3 $port_x [dict get $flop_tracks latn]
+label_port slow  metal3 [expr {[dict get $flop ends slow] - 0.15}] [dict get $flop_tracks slow]
 
 # ----------------------------------------------------------------------------
 # Output
@@ -836,6 +811,31 @@ foreach cell [cellname list allcells] {
     if {[string match sg13_lv_* $cell] || [string match cap_cmim_* $cell]} {
         cellname rename $cell duras_detector_$cell
     }
+}
+writeall force
+
+# The top cell holds the drawn body mirrored, so that the ports face the
+# latch on the left, and labels each port on a patch of its own metal.
+# Magic's sideways leaves generated devices unturned in a selection of many,
+# so the body is turned as one instance.
+load duras_detector
+cellname delete (UNNAMED)
+select top cell
+edit
+box values 0 0 0 0
+getcell duras_detector_body child 0 0 parent 0 0
+identify body
+sideways
+lassign [box values] low - high
+select clear
+foreach mark $port_marks {
+    lassign $mark name layer x y
+    set x [micron [expr {$low + $high - [internal $x]}]]
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    paint $layer
+    label $name c $layer
+    port make
 }
 select top cell
 puts "detector bbox [box values]"

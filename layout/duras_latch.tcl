@@ -10,14 +10,14 @@
 # least 1.9 um wide for the four tracks over the lower quad row. Other
 # fingers need 1 um for two tracks.
 set sizes {
-    clock1_n   nmos   2.8  0.13  2
-    clock1_p   pmos   5.6  0.13  2
-    clock2_n   nmos   8.0  0.13  4
-    clock2_p   pmos  16.0  0.13  4
+    clock1_n   nmos   4.2  0.13  2
+    clock1_p   pmos   8.4  0.13  2
+    clock2_n   nmos  12.0  0.13  4
+    clock2_p   pmos  24.0  0.13  4
     tail       nmos   8.0  0.13  4
     input      nmos   8.0  0.20  2
-    cross_n    nmos   6.0  0.20  2
-    cross_p    pmos   2.5  0.13  2
+    cross_n    nmos  12.0  0.20  2
+    cross_p    pmos   5.0  0.13  2
     reset      pmos   1.0  0.13  1
     reset_x    pmos   1.0  0.13  1
     equalizer  pmos   1.0  0.13  1
