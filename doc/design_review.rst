@@ -94,7 +94,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - major
      - Residual and clock-to-output are binding on the extracted core but ran on schematics.
      - Each drawn block gets its layout key, so those benches simulate its extracted netlist.
-     - Built. The preamplifier, latch, SR latch and detector are drawn and each has a configuration of its own, and duras_core is listed with its layout key in signoff/duras.toml, so every slice bench simulates the extracted core: residual, residual_mismatch, clk_to_output, lock, power and trim in the CI run (@RUN@).
+     - Built. The preamplifier, latch, SR latch and detector are drawn and each has a configuration of its own, and duras_core is listed with its layout key in signoff/duras.toml, so every slice bench simulates the extracted core: residual, residual_mismatch, clk_to_output, lock, power and trim in the CI run (the CI run of commit d3dc601 on 2026-12-23 at 05:44 UTC).
    * - R17
      - critical
      - A servo jump of four codes a bit passed the whole data band, so the trim followed the data.
@@ -160,7 +160,7 @@ Four further cases came from reading the plan against the specification. Each is
    * - 3
      - Rows required on the extracted core are signed off on the schematic.
      - Built. duras_core is drawn and listed with its layout key, so residual, residual_mismatch and clk_to_output stand on the extracted core.
-     - The slice rows in the CI run (@RUN@).
+     - The slice rows in the CI run (the CI run of commit d3dc601 on 2026-12-23 at 05:44 UTC).
    * - 4
      - The delay servo cannot reach its operating point at the corners in time for lock.
      - Wrong on the schematic. A multi-code jump overshoots the data band (R17), so the servo moves one step a bit, and the detector's span is set from the latch's decision times at every corner: the data band lies at codes 26 to 40 at typical, 18 to 34 at slow and 30 to 44 at fast, against a reset code of 32. In the CI run the slice locked within 68, 89 and 66 bits at tt, slow and fast.
@@ -169,7 +169,7 @@ Four further cases came from reading the plan against the specification. Each is
 3 Third round: the whole slice as landed
 ----------------------------------------
 
-The third round ran the landed slice with other data, injections, channels and eyes, and read the mismatch run. The findings below name what this landing did about each. R27 to R30 and R33 concern the loop and its model and are carried by the work on the real-number model, which is the tool for them. The mismatch and clock-to-output figures are from the CI run of this landing (@RUN@) on the extracted core, and the contribution figures from `make contribution` on the schematic before the cross-coupled pairs were doubled.
+The third round ran the landed slice with other data, injections, channels and eyes, and read the mismatch run. The findings below name what this landing did about each. R27 to R30 and R33 concern the loop and its model and are carried by the work on the real-number model, which is the tool for them. The mismatch and clock-to-output figures are from the CI run of this landing (the CI run of commit d3dc601 on 2026-12-23 at 05:44 UTC) on the extracted core, and the contribution figures from `make contribution` on the schematic before the cross-coupled pairs were doubled.
 
 .. list-table::
    :header-rows: 1
@@ -184,27 +184,27 @@ The third round ran the landed slice with other data, injections, channels and e
      - critical
      - Under mismatch the flag balance and the decision balance part, and residual_mismatch reached 5.36 mV in sample 7.
      - A contribution table (doc/contribution.rst) showed the busy NOR's NMOS, the detector's sensing PMOS, the preamplifier tails and the latch pairs as the main terms. The detector now senses both polarities into one node with 3 um PMOS, so only those two devices and their weak stacks belong to one polarity. The preamplifier tails have sixteen times their area and the latch's cross-coupled NMOS half again. The table now gives 0.70 mV root sum of squares for the gap, and in the CI run of the schematic core at 00:55 UTC on 2026-12-23 the eight samples gave 1.37 to 2.49 mV of residual with gaps up to 1.25 mV, against 5.36 mV and 4.1 mV before.
-     - residual_mismatch, eight samples on the extracted core (CI): @MIS@ mV. The contribution table (make contribution). The 1 mV gap aim is missed (@GAPS@) and listed (mismatch_gap).
+     - residual_mismatch, eight samples on the extracted core (CI): 1.08 to 3.65, with sample 8 over the limit (listed) mV. The contribution table (make contribution). The 1 mV gap aim is missed (2.44 mV in sample 8, 1.38 and 1.31 mV in samples 2 and 7) and listed (mismatch_gap).
    * - R26
      - major
      - clk_to_output was 916 ps at slow, with 307 ps in the SR latch after a reset against 186 ps after a set.
      - The SR latch drives bit up through one PMOS from setb and down through one NMOS from reset, so both edges pass one strong device and no device fights another. The clock buffer is twice as wide, the latch pair and tail 8 um, and the input inverters twice as wide.
-     - clk2q at every corner on the extracted core: @C2Q@ ps at tt, slow and fast. srlatch_delay in the SR latch's own configuration.
+     - clk2q at every corner on the extracted core: 450, 789 and 344 ps at tt, slow and fast. srlatch_delay in the SR latch's own configuration.
    * - R31
      - major
      - Matching the reset path alone leaves about 4 ps for the extracted wiring.
      - The schematic budget of 680 ps at slow: clock buffer 108 ps (80 planned), latch to half-supply split 383 ps (400), inverter and SR latch 145 ps (160), in the breakdown at slow.
-     - clk2q at slow, now on the extracted core (@C2QSLOW@ ps, met), and srlatch_delay (135 ps extracted at slow, met). The drawn core needed the cross-coupled pairs doubled and the clock buffer half as wide again, because its wiring adds some 20 fF to each latch output (failures 7.13).
+     - clk2q at slow, now on the extracted core (789 ps, met), and srlatch_delay (135 ps extracted at slow, met). The drawn core needed the cross-coupled pairs doubled and the clock buffer half as wide again, because its wiring adds some 20 fF to each latch output (failures 7.13).
    * - R32
      - major
      - A threefold cut of the gap leaves sample 7 near the limit once drawn.
      - A worst-sample gap of 1 mV on the schematic and 0.4 ps of polarity skew from the drawn blocks.
-     - latch_skew in the latch's configuration: at most 0.05 ps on the extracted latch, with a planted spur on latp that the row catches. The same bench with the extracted latch, SR latch and detector together, outside CI, gives 0.019, 0.037 and 0.011 ps at tt, slow and fast. The worst gap over the eight samples on the extracted core is @GAP@ mV (listed).
+     - latch_skew in the latch's configuration: at most 0.05 ps on the extracted latch, with a planted spur on latp that the row catches. The same bench with the extracted latch, SR latch and detector together, outside CI, gives 0.19, 0.12 and 0.20 ps at tt, slow and fast, without the core's latp track that balances the detector's loads. On the extracted core the skew of the detector's busy edge with the offset removed is 0.03 ps at tt and 0.47 ps at slow (a study outside CI, failures 7.18). The worst gap over the eight samples on the extracted core is 2.44 mV (listed).
    * - R34
      - major
      - Four blocks extracted one by one leave the routes between them ideal.
      - duras_core is drawn as one cell with outp and outn, latp and latn routed as matched pairs (routes equal within 0.011 fF) and clki to the detector, and has a configuration of its own.
-     - core_clk_to_output in duras_core's configuration: 449, 787 and 341 ps at tt, slow and fast, met. The detector is drawn mirrored, with its sensing stage and ports at the edge next to the latch (failures 7.8 to 7.12), and the slice rows simulate the extracted core.
+     - core_clk_to_output in duras_core's configuration: 450, 789 and 344 ps at tt, slow and fast, met. The detector is drawn mirrored, with its sensing stage and ports at the edge next to the latch (failures 7.8 to 7.12), and the slice rows simulate the extracted core.
    * - R27, R28, R29, R30, R33
      - critical to minor
      - The loop on live data, its gain against eye size, lock before settling, a ones rule that cannot fire at 40 mV, and the model row's definition.

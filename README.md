@@ -20,44 +20,45 @@ The analog top is duras_slice, which holds the bias, the trim DACs and the drawn
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-23 at 00:55 UTC. The slice rows of `signoff run signoff/duras.toml` simulate the schematic core, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit d3dc601 on 2026-12-23 at 05:44 UTC. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| residual (mV) | at most 3 | 1.26 | 1.33 | 1.25 | schematic |
-| residual_mismatch, eight samples at tt (mV) | at most 3 | 1.37 to 2.49 | - | - | schematic |
-| offset_before and offset_after, 20 mV injected (mV) | reported | 20.5 and 1.31 | 20.4 and 0.31 | 20.5 and 1.00 | schematic |
-| lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 68 | 89 | 66 | schematic |
-| function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 | schematic |
-| errors_20mv, errors over bits 200 to 299 | 0 | 0 | 0 | 0 | schematic |
-| offset_at_freeze, the project's own row (mV) | at most 3 | 1.09 | 0.06 | 0.92 | schematic |
-| clk_to_output at 5 mV (ps) | at most 800 | 390 | 675 | 295 | schematic |
-| core_clk_to_output at 5 mV (ps) | at most 800 | 554 | 1020, not met | 424 | extracted core |
-| power (uW) | at most 600 | 541 | 437, printed | 675, printed | schematic |
-| power_stretch (uW) | at most 350, stretch | 541, not met | - | - | schematic |
-| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 0 | 48, printed | 0, printed | schematic |
-| trim_step (mV) | 1.0 to 1.5 | 1.27 | 1.34 | 1.20 | schematic |
-| trim_range (mV) | at least 63 | 80.1 | 84.5 | 75.7 | schematic |
-| bias_startup (ns) | at most 1000 | 82 | 90 | 73 | schematic |
-| channel_level_gap at 500 Mb/s and 1 Gb/s, the project's own rows (mV) | at most 2 | 0.82 and 0.84 | 0.82 and 0.84 | 0.82 and 0.84 | schematic |
+| residual (mV) | at most 3 | 1.38 | 1.59 | 1.32 | extracted core |
+| residual_mismatch, eight samples at tt (mV) | at most 3 | 1.44, 2.70, 1.08, 1.75, 1.93, 1.64, 2.55, 3.65 (not met in sample 8) | - | - | extracted core |
+| offset_before and offset_after, 20 mV injected (mV) | reported | 20.72 and 1.38 | 20.44 and 23.56 | 20.58 and 1.19 | extracted core |
+| lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 68 | 66 | 68 | extracted core |
+| function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 | extracted core |
+| errors_20mv, errors over bits 200 to 299 | 0 | 0 | 48, not met | 0 | extracted core |
+| offset_at_freeze, the project's own row (mV) | at most 3 | 1.09 | 22.68, not met | 0.92 | extracted core |
+| clk_to_output at 5 mV (ps) | at most 800 | 450 | 789 | 344 | extracted core |
+| power (uW) | at most 600 | 732, not met | 598, printed | 928, printed | extracted core |
+| power_stretch (uW) | at most 350, stretch | 732, not met | - | - | extracted core |
+| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 48, not met | 48, no lock, printed | 0, printed | extracted core |
+| trim_step (mV) | 1.0 to 1.5 | 1.28 | 1.35 | 1.21 | extracted core |
+| trim_range (mV) | at least 63 | 80.7 | 85.1 | 76.3 | extracted core |
+| bias_startup (ns) | at most 1000 | 81 | 89 | 72 | extracted core |
+| channel_level_gap at 500 Mb/s and 1 Gb/s, the project's own rows (mV) | at most 2 | 0.82 and 0.84 | 0.82 and 0.84 | 0.82 and 0.84 | schematic preamplifier load |
+| core_clk_to_output, the core's own row (ps) | at most 800 | 450 | 789 | 344 | extracted core |
 | preamp_gain, the preamplifier's own row | at least 1.0 | 1.16 | 1.24 | 1.07 | extracted preamplifier |
-| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.001 | 0.022 | 0.025 | extracted latch |
-| latch_hysteresis (mV) | at most 1 | 0.05 | 0.28 | 0.05 | extracted latch |
-| latch_dip_margin, loser's dip over the SR latch's switching point (mV) | at least 20 | 48 | 46 | 69 | extracted latch |
-| srlatch_delay, outputs split by half the supply to bit (ps) | at most 160 | 66 | 131 | 37 | extracted SR latch |
-| detector_step and detector_monotonic | at most 0.25, at least 0 ps | no figure | no figure | no figure | extracted detector |
+| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.048 | 0.024 | 0.034 | extracted latch |
+| latch_hysteresis (mV) | at most 1 | 0.05 | 0.19 | 0.05 | extracted latch |
+| latch_dip_margin, loser's dip over the SR latch's switching point (mV) | at least 20 | 48 | 29 | 89 | extracted latch |
+| srlatch_delay, outputs split by half the supply to bit (ps) | at most 160 | 71 | 135 | 44 | extracted SR latch |
+| detector_step, largest step over the delay between the far and near flag edges | at most 0.25 | 0.11 | 0.11 | 0.13 | extracted detector |
+| detector_monotonic, smallest step (ps) | at least 0 | 2.5 | 2.8 | 1.6 | extracted detector |
 
-On the extracted detector the data band lies outside the delay code range, so its bench gives no figure, and clock-to-output misses at slow on the extracted core. Both are listed in signoff/pending with their reasons. On the schematic the detector's largest step is 0.32, 0.27 and 0.37 of the data band (`signoff sim signoff/duras_detector.toml detector --schematic` at each corner). The schematic core carries no wire estimates inside, because its four blocks dropped theirs when they were drawn, so its figures are optimistic against the extracted core's. The latch hysteresis is found by bisection to 0.023 mV. The drawn blocks are DRC clean and LVS matched in the same run. The model rows, the logic bench, reset test and flow, and the datasheet are not built yet.
+Three rows of the specification (power at tt, errors_20mv at slow and residual_mismatch in sample 8) and the project's offset_at_freeze at slow are not met on the extracted core, and are listed in signoff/pending with their reasons. The slice takes 732 uW at tt, where the schematic core took 541 uW, mostly through the drawn latch's clock wiring and the detector's ramp. At slow the loop stays near trim code +2 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks there; the detector's flags appear to be read a cycle late at slow, which is not confirmed. The residual row still passes at slow, because it measures the gap between the two balances at the frozen code and not the distance from the null, which offset_after gives (23.6 mV). The 1 Gb/s stretch run misses at tt and never locks at slow for the same reason.
 
 The table gives the drawn cells' sizes and extracted wiring capacitance from the same run.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
 | duras_preamp | 6385 | 354 |
-| duras_latch | 351 | 77 |
+| duras_latch | 439 | 96 |
 | duras_srlatch | 124 | 18 |
 | duras_detector | 7285 | 418 |
-| duras_core | 24930 | 972 |
+| duras_core | 26258 | 974 |
 
 ## 3 Use
 
