@@ -128,6 +128,9 @@ set cap_pitch_y   1.74
 set column_pitch  5.7
 set bit_gap       4.0
 set track_pitch   0.6
+# done lies nearer latn than latp, because the PMOS stubs that reach latp
+# cross it, and this evens its coupling to the two outputs. The core's latp
+# track runs on to even their loads again.
 set track_shift   {done 0.065}
 set track_width   0.3
 set pad           0.4
