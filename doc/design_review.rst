@@ -199,7 +199,7 @@ The third round ran the landed slice with other data, injections, channels and e
      - major
      - A threefold cut of the gap leaves sample 7 near the limit once drawn.
      - A worst-sample gap of 1 mV on the schematic and 0.4 ps of polarity skew from the drawn blocks.
-     - latch_skew in the latch's configuration: at most 0.05 ps on the extracted latch, with a planted spur on latp that the row catches. The same bench with the extracted latch, SR latch and detector together, outside CI, gives 0.19, 0.12 and 0.20 ps at tt, slow and fast, without the core's latp track that balances the detector's loads. On the extracted core the skew of the detector's busy edge with the offset removed is 0.03 ps at tt and 0.47 ps at slow (a study outside CI, failures 7.18). The worst gap over the eight samples on the extracted core is 2.44 mV (listed).
+     - latch_skew in the latch's configuration: at most 0.05 ps on the extracted latch, with a planted spur on latp that the row catches. The same bench with the extracted latch, SR latch and detector together, in a scratch configuration outside CI that is not kept in the project, gives 0.19, 0.12 and 0.20 ps at tt, slow and fast, without the core's latp track that balances the detector's loads. On the extracted core the skew of the detector's busy edge with the offset removed is 0.03 ps at tt and 0.47 ps at slow (scratch runs outside CI, not kept in the project, failures 7.18). The worst gap over the eight samples on the extracted core is 2.44 mV (listed).
    * - R34
      - major
      - Four blocks extracted one by one leave the routes between them ideal.

@@ -134,11 +134,11 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.10 In the mirrored detector the sensing PMOS reached tracks at the bottom of the flip-flop channel through 8 um stubs, which coupled latp to latn by 5 fF. The sensing tracks now lie at the top of the channel with done between latp and latn, and the coupling inside the detector is 1.3 fF.
 
-7.11 An extension of the latn track, meant to even its coupling to done with that of latp, left the two outputs 0.2 to 0.8 fF apart in load. The latch skew bench on the drawn latch, SR latch and detector read it as an offset of 2 to 4 mV, and clock-to-output at 5 mV differed by 66 ps between the polarities at slow. Both tracks now start at the sensing stage's first column, and the bench gives at most 0.04 ps of skew and 0.1 mV of offset.
+7.11 An extension of the latn track, meant to even its coupling to done with that of latp, left the two outputs 0.2 to 0.8 fF apart in load. The latch skew bench, run on the drawn latch, SR latch and detector through a scratch configuration not kept in the project, read it as an offset of 2 to 4 mV, and clock-to-output at 5 mV differed by 66 ps between the polarities at slow. Both tracks now start at the sensing stage's first column, and the bench gives at most 0.04 ps of skew and 0.1 mV of offset.
 
 7.12 The rerouted core first shorted slow to vss, because the slow track lay at the height of the core's vss shield beside latp. The slow track is now the lowest of its channel.
 
-7.13 With the sensing stage at the edge, clock-to-output was still 885 ps at slow. Removing all wiring on latp and latn from the extracted netlist gave 644 ps, and removing only their mutual 4.7 fF gave 788 ps, so the latch pairs were too weak for the drawn loads. The cross-coupled pairs are twice as wide (824 ps) and the clock buffer half as wide again (788 ps, met). Moving the ramp's drivers next to the latch to shorten clki gained 2 ps and lengthened the ramp, and was undone.
+7.13 With the sensing stage at the edge, clock-to-output was still 885 ps at slow. In scratch runs on copies of the extracted netlist, not kept in the project, removing all wiring on latp and latn gave 644 ps, and removing only their mutual 4.7 fF gave 788 ps, so the latch pairs were too weak for the drawn loads. The cross-coupled pairs are twice as wide (824 ps) and the clock buffer half as wide again (788 ps, met). Moving the ramp's drivers next to the latch to shorten clki gained 2 ps and lengthened the ramp, and was undone.
 
 7.14 The 12 fF sample capacitor that centred the schematic detector's data band added too much delay once the drawn ramp carried its wiring, and the band fell below code 0 at every corner. The capacitor is removed and the ramp tail is 95 fingers. On the extracted detector the band now spans codes 24 to 39 at tt and slow and 28 to 43 at fast.
 
@@ -148,6 +148,6 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.17 The extracted core is flat, so the null replica, which instances duras_preamp on its own, found no such subcircuit. The replica includes the preamplifier's schematic, which equals the drawn one at DC, because the extraction adds capacitance only.
 
-7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. The study evens one coupling at a time in a copy of the extracted netlist and reads the busy edges as the contribution study does; it runs outside CI.
+7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. These figures come from scratch runs, not kept in the project, that even one coupling at a time in a copy of the extracted netlist and read the busy edges with the functions of duras/contribution.py.
 
 7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed.
