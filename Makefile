@@ -54,7 +54,8 @@ contribution: all
 	signoff sim signoff/duras.toml clk2q --corner tt --schematic --out build/contribution
 	$(PYTHON) -m duras.contribution build/contribution doc/contribution.rst --jobs 4
 
-# Shortest block benches at the crossings of the ranges
+# Shortest block benches at the crossings of the ranges, and the capture
+# margins on the extracted core
 CROSSINGS = slow_hot fast_cold slow_passives_fast fast_passives_slow
 # Every run is made, then the target fails if any of them did.
 crossings: all
@@ -64,7 +65,11 @@ crossings: all
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --schematic \
 	    --out build/crossings/$$bench/$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
 	    || { echo "failed: $$bench at $$corner, see build/crossings/$$bench.$$corner.log"; status=1; }; \
-	done; done; \
+	done; \
+	signoff sim benches/crossings/capture.toml capture --corner $$corner \
+	  --out build/crossings/capture/$$corner > build/crossings/capture.$$corner.log 2>&1 \
+	  || { echo "failed: capture at $$corner, see build/crossings/capture.$$corner.log"; status=1; }; \
+	done; \
 	exit $$status
 
 test: all

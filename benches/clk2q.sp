@@ -47,7 +47,7 @@ Xhigh  high vddd     vddd 0 sg13g2_buf_1
 Vtie   vddd_tie 0 0
 
 * logic inputs and the pin
-Xbit_in  bit_logic  bit  vddd 0 sg13g2_buf_1
+Xbit_in  bit_logic  bit  vddd 0 sg13g2_dlygate4sd2_1
 Xslow_in slow_logic slow vddd 0 sg13g2_buf_1
 Xclki_in clki_logic clki vddd 0 sg13g2_buf_1
 Cbit     bit 0 10f

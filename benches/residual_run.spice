@@ -90,8 +90,8 @@ Xdrive_dly5  dly5  level_dly5  vddd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Logic inputs as loads
 * ----------------------------------------------------------------------------
-* bit, slow and clki each see the standard-cell input that duras_top puts
-* on them.
-Xload_bit   bit_logic   bit   vddd 0 sg13g2_buf_1
+* bit, slow and clki each see the logic's input cell that duras_top puts on
+* them.
+Xload_bit   bit_logic   bit   vddd 0 sg13g2_dlygate4sd2_1
 Xload_slow  slow_logic  slow  vddd 0 sg13g2_buf_1
 Xload_clki  clki_logic  clki  vddd 0 sg13g2_buf_1

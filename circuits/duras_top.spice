@@ -17,11 +17,13 @@ Xslice inp inn clk iref injp injn
 * Logic inputs
 * ----------------------------------------------------------------------------
 * Each input enters the logic through one standard-cell input, the load
-* that a synthesised netlist puts on these nets.
+* that a synthesised netlist puts on these nets. The decision comes in
+* through a delay cell, because a 60 mV decision moves bit some 130 ps after
+* the capture edge at fast, and the cell holds it well past that edge.
 Xin_clock  clock_in  clki   vddd vss sg13g2_buf_1
 Xin_reset  reset_in  rst_n  vddd vss sg13g2_buf_1
 Xin_freeze freeze_in freeze vddd vss sg13g2_buf_1
-Xin_bit    bit_in    bit    vddd vss sg13g2_buf_1
+Xin_bit    bit_in    bit    vddd vss sg13g2_dlygate4sd2_1
 Xin_slow   slow_in   slow   vddd vss sg13g2_buf_1
 
 Ato_logic [clock_in reset_in freeze_in bit_in slow_in]

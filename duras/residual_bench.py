@@ -33,7 +33,6 @@ EDGE         = 50e-12
 FIRST_EDGE   = 100e-12
 LEVEL_PAIRS  = 2
 WARMUP_PAIRS = 3
-READ_DELAY   = 0.85
 
 # Staircases
 STAIR_STEP       = 0.004
@@ -112,20 +111,36 @@ def pwl(times, points, sign):
     return f"pwl({pairs})"
 
 
-def read_times(count, pairs=LEVEL_PAIRS, warmup=0, bit_time=BIT_TIME, first=FIRST_EDGE):
-    """Times at which the high and the low half of each level's last pair are read.
-
-    Both outputs are read late in the clock period of their decision, after
-    the detector has sampled.
-    """
+def read_edges(count, pairs=LEVEL_PAIRS, warmup=0, bit_time=BIT_TIME, first=FIRST_EDGE):
+    """Clock edges of the high and the low half of each level's last pair."""
     high_bits = 2 * warmup + (np.arange(count) * pairs + pairs - 1) * 2
-    return (first + (high_bits + READ_DELAY) * bit_time,
-            first + (high_bits + 1 + READ_DELAY) * bit_time)
+    return first + high_bits * bit_time, first + (high_bits + 1) * bit_time
+
+
+def capture_times(time, clock, edges, digital, bit_time=BIT_TIME):
+    """Instants at which the logic would register each decision.
+
+    The logic takes bit and slow at the rising edge of clki that follows
+    the decision's own, so both are read there, at the outputs of the
+    logic's input cells.
+    """
+    above = clock > digital / 2
+    index = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    fraction = (digital / 2 - clock[index - 1]) / (clock[index] - clock[index - 1])
+    rising = time[index - 1] + fraction * (time[index] - time[index - 1])
+    captures = []
+    for edge in np.atleast_1d(edges):
+        found = rising[(rising > edge + bit_time / 2) & (rising < edge + 1.5 * bit_time)]
+        if len(found) != 1:
+            raise WaveformError(f"no single capture edge of clki follows the decision at {edge:.5g} s")
+        captures.append(found[0])
+    return np.array(captures)
 
 
 def stop_time(count, pairs=LEVEL_PAIRS, warmup=0, bit_time=BIT_TIME, first=FIRST_EDGE):
+    """End of a run, a quarter period after the edge that captures its last decision."""
     bits = 2 * (count * pairs + warmup)
-    return first + (bits - 1 + READ_DELAY + 0.05) * bit_time
+    return first + (bits + 0.25) * bit_time
 
 
 def bias_time(count, pairs=LEVEL_PAIRS, warmup=0, bit_time=BIT_TIME):
@@ -136,10 +151,9 @@ def bias_time(count, pairs=LEVEL_PAIRS, warmup=0, bit_time=BIT_TIME):
 def read_levels(time, wave, at_times, supply):
     """Logic values against half the supply, and how many lay within a tenth of it.
 
-    The detector's flip-flop has a dynamic stage, so a decision that ends
-    as it samples leaves slow between the rails for the whole phase. The
-    bisection closes in on exactly such decisions, so they are read against
-    half the supply, which is where the flag edge is taken to be.
+    The bisection closes in on decisions that end as the detector samples.
+    A flag still between the rails there is read against half the supply
+    and counted, because the logic would see it as unknown.
     """
     if np.min(at_times) < time[0] or np.max(at_times) > time[-1]:
         raise WaveformError("a sampling time lies outside the waveform")
@@ -148,10 +162,12 @@ def read_levels(time, wave, at_times, supply):
     return (values > supply / 2).astype(int), undecided
 
 
-def observations(levels, time, bit, slow, supply, warmup=0):
-    """What the slice did at each level, and the count of reads between the rails."""
-    reads = [read_levels(time, wave, at, supply)
-             for wave in (bit, slow) for at in read_times(len(levels), warmup=warmup)]
+def observations(levels, time, bit, slow, clock, supply, digital, warmup=0):
+    """What the slice did at each level, read at the logic's capture edges, and
+    the count of reads between the rails."""
+    captures = [capture_times(time, clock, edges, digital)
+                for edges in read_edges(len(levels), warmup=warmup)]
+    reads = [read_levels(time, wave, at, supply) for wave in (bit, slow) for at in captures]
     (high_bit, low_bit, high_slow, low_slow) = [values for values, _ in reads]
     found = [Observation(float(level), int(high_bit[k]), int(low_bit[k]), int(high_slow[k]),
                          int(low_slow[k])) for k, level in enumerate(levels)]
@@ -308,11 +324,12 @@ def replica_nulls(injection, trim, supply):
 class ForcedSlice:
     """Runs of the slice alone with its trim and delay codes forced."""
 
-    def __init__(self, injection, trim, delay, supply, draws):
+    def __init__(self, injection, trim, delay, supply, digital, draws):
         self.injection = injection
         self.trim = trim
         self.delay = delay
         self.supply = supply
+        self.digital = digital
         self.draws = draws
         self.runs = 0
         self.undecided = 0
@@ -332,11 +349,11 @@ class ForcedSlice:
                 *self.nodesets,
                 *start,
                 ".tran 10p {stop_time}",
-                f".save v(bit) v(slow) v({BIAS_NODE})",
+                f".save v(bit_logic) v(slow_logic) v(clki_logic) v({BIAS_NODE})",
                 ".control",
                 *probe_lines("xslice", "search"),
                 "run",
-                f"wrdata search_waves.txt v(bit) v(slow) v({BIAS_NODE})",
+                f"wrdata search_waves.txt v(bit_logic) v(slow_logic) v(clki_logic) v({BIAS_NODE})",
                 ".endc"]
 
     def observe(self, levels):
@@ -350,14 +367,14 @@ class ForcedSlice:
         log = (folder / f"{name}.log").read_text()
         if re.search(r"transient op|stepping failed", log, re.IGNORECASE):
             raise SimulationError(f"{name}: the operating point did not converge, see {name}.log")
-        time, waves = read_wrdata(folder / "search_waves.txt", ["bit", "slow", "bias"])
+        time, waves = read_wrdata(folder / "search_waves.txt", ["bit", "slow", "clock", "bias"])
         if self.bias is None:
             same_sample(self.draws, figures)
             self.nodesets = nodeset_lines(log)
             self.bias = float(np.interp(bias_time(len(levels), warmup=warmup), time,
                                         waves["bias"]))
-        found, undecided = observations(levels, time, waves["bit"], waves["slow"], self.supply,
-                                        warmup)
+        found, undecided = observations(levels, time, waves["bit"], waves["slow"], waves["clock"],
+                                        self.supply, self.digital, warmup)
         self.undecided += undecided
         with open(folder / "observations.txt", "w" if self.runs == 1 else "a") as record:
             if self.runs == 1:
@@ -417,7 +434,7 @@ def run_bench():
     digital = float(environment("SIGNOFF_VDDD"))
     injection, trim, delay, calibration = calibrate(digital)
     null_frozen, step = replica_nulls(injection, trim, supply)
-    runs = ForcedSlice(injection, trim, delay, supply, calibration)
+    runs = ForcedSlice(injection, trim, delay, supply, digital, calibration)
 
     # decision balance at the frozen code
     window = runs.staircase(window_levels(0.0))

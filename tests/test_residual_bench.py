@@ -9,10 +9,11 @@ from waves import logic_steps
 from duras.decoder import WaveformError
 from duras.residual import SQUARE, Observation
 from duras.spice import SimulationError
-from duras.residual_bench import (BIT_TIME, FIRST_EDGE, LEVEL_PAIRS, bias_time, code_bits,
+from duras.residual_bench import (BIT_TIME, FIRST_EDGE, LEVEL_PAIRS, bias_time, capture_times,
+                                  code_bits,
                                   edge_levels, extension, frozen_codes, gap_levels,
                                   missing_sides, nodeset_lines, observations, pwl_corners,
-                                  read_times, rounded_mean, same_sample, square_values,
+                                  read_edges, rounded_mean, same_sample, square_values,
                                   stop_time, window_levels)
 from duras.stimuli import LockRecord
 
@@ -22,6 +23,12 @@ RECORD = LockRecord("test", bit_time=2e-9, channel_speed=1)
 
 def held(time, starts, values):
     return logic_steps(time, starts, values, SUPPLY)
+
+
+def clock_wave(time, edges, lag=100e-12):
+    rises = FIRST_EDGE + lag + BIT_TIME * np.arange(edges)
+    starts = np.sort(np.concatenate([[0.0], rises, rises + BIT_TIME / 2]))
+    return held(time, starts, [0] + [1, 0] * edges)
 
 
 class Sampler:
@@ -35,15 +42,16 @@ class Sampler:
         overdrive = value - self.offset
         return int(overdrive > 0), int(abs(overdrive) < self.threshold)
 
-    def waves(self, levels, warmup=0):
-        """bit and slow as the slice drives them, each settling 600 ps after its edge."""
+    def waves(self, levels, warmup=0, settle=600e-12):
+        """bit and slow as the slice drives them, each settling some time after
+        its edge, and clki at the logic, rising 100 ps after each edge."""
         values = square_values(levels, warmup=warmup)
         time = np.arange(0, stop_time(len(levels), warmup=warmup), 5e-12)
-        starts = [0.0] + [FIRST_EDGE + k * BIT_TIME + 600e-12 for k in range(len(values))]
+        starts = [0.0] + [FIRST_EDGE + k * BIT_TIME + settle for k in range(len(values))]
         decided = [self.half(value) for value in values]
         bit = held(time, starts, [0] + [d for d, _ in decided])
         slow = held(time, starts, [1] + [s for _, s in decided])
-        return time, bit, slow
+        return time, bit, slow, clock_wave(time, len(values) + 1)
 
     def staircase(self, levels):
         return [Observation(level, self.half(level + SQUARE)[0], self.half(level - SQUARE)[0],
@@ -100,12 +108,37 @@ def test_source_changes_half_a_period_after_each_edge():
     assert np.interp(FIRST_EDGE + 0.6 * BIT_TIME, times, points) == pytest.approx(-0.03)
 
 
-def test_reads_fall_late_in_the_last_pair_of_each_level():
-    high, low = read_times(3, warmup=2)
+def test_reads_are_the_last_pair_of_each_level_at_the_next_clki_edge():
+    high, low = read_edges(3, warmup=2)
     edges = FIRST_EDGE + (4 + np.arange(3) * 2 * LEVEL_PAIRS + 2 * LEVEL_PAIRS - 2) * BIT_TIME
-    assert np.all((high > edges + BIT_TIME / 2) & (high < edges + BIT_TIME))
+    assert high == pytest.approx(edges)
     assert low - high == pytest.approx(np.full(3, BIT_TIME))
-    assert low[-1] < stop_time(3, warmup=2)
+    time = np.arange(0, stop_time(3, warmup=2), 5e-12)
+    clock = clock_wave(time, 2 * (3 * LEVEL_PAIRS + 2) + 1)
+    # clki at the logic crosses half the supply 10 ps into its 20 ps ramp
+    captures = capture_times(time, clock, low, SUPPLY)
+    assert captures == pytest.approx(low + BIT_TIME + 110e-12, abs=1e-12)
+    assert captures[-1] < stop_time(3, warmup=2)
+
+
+def test_a_missing_capture_edge_fails():
+    time = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(WaveformError, match="capture edge"):
+        capture_times(time, clock_wave(time, 3), [FIRST_EDGE + 4 * BIT_TIME], SUPPLY)
+
+
+@pytest.mark.parametrize("settle, read", [(2.15e-9, "before"), (2.05e-9, "after")])
+def test_flags_are_read_at_the_capture_edge(settle, read):
+    # A change 40 ps after the capture edge is not seen, one 60 ps before it is.
+    sampler = Sampler(0.0)
+    levels = [0.0, 0.004]
+    time, bit, slow, clock = sampler.waves(levels, settle=settle)
+    found, _ = observations(levels, time, bit, slow, clock, SUPPLY, SUPPLY)
+    expected = sampler.staircase(levels)
+    if read == "after":
+        assert found == expected
+    else:
+        assert found != expected
 
 
 def test_bias_is_taken_as_far_before_the_last_edge_as_a_run_starts():
@@ -117,25 +150,28 @@ def test_bias_is_taken_as_far_before_the_last_edge_as_a_run_starts():
 def test_observations_follow_an_ideal_slice(offset):
     sampler = Sampler(offset)
     levels = window_levels(0.0)
-    time, bit, slow = sampler.waves(levels)
-    assert observations(levels, time, bit, slow, SUPPLY) == (sampler.staircase(levels), 0)
-    time, bit, slow = sampler.waves(levels, warmup=3)
-    assert observations(levels, time, bit, slow, SUPPLY, 3) == (sampler.staircase(levels), 0)
+    time, bit, slow, clock = sampler.waves(levels)
+    assert observations(levels, time, bit, slow, clock, SUPPLY, SUPPLY) == \
+        (sampler.staircase(levels), 0)
+    time, bit, slow, clock = sampler.waves(levels, warmup=3)
+    assert observations(levels, time, bit, slow, clock, SUPPLY, SUPPLY, 3) == \
+        (sampler.staircase(levels), 0)
 
 
 def test_a_flag_between_the_rails_is_read_at_half_supply_and_counted():
     levels = [0.0, 0.004]
-    time, bit, slow = Sampler(0.0).waves(levels)
-    found, undecided = observations(levels, time, bit, np.full_like(slow, 0.55 * SUPPLY), SUPPLY)
+    time, bit, slow, clock = Sampler(0.0).waves(levels)
+    found, undecided = observations(levels, time, bit, np.full_like(slow, 0.55 * SUPPLY), clock,
+                                    SUPPLY, SUPPLY)
     assert [o.high_slow for o in found] == [1, 1] and [o.low_slow for o in found] == [1, 1]
     assert undecided == 4
 
 
 def test_a_short_waveform_fails():
     levels = [0.0, 0.004]
-    time, bit, slow = Sampler(0.0).waves(levels)
-    with pytest.raises(WaveformError, match="outside"):
-        observations(levels + [0.008], time, bit, slow, SUPPLY)
+    time, bit, slow, clock = Sampler(0.0).waves(levels)
+    with pytest.raises(WaveformError, match="capture edge"):
+        observations(levels + [0.008], time, bit, slow, clock, SUPPLY, SUPPLY)
 
 
 # ----------------------------------------------------------------------------
