@@ -67,6 +67,21 @@ crossings: all
 	done; done; \
 	exit $$status
 
+# ----------------------------------------------------------------------------
+# Synthesis and static timing of the calibration logic
+# ----------------------------------------------------------------------------
+# Reports go to build/timing, one a Liberty corner.
+.PHONY: timing
+TIMING_CORNERS = slow_1p08V_125C fast_1p32V_m40C
+
+timing:
+	mkdir -p build/timing
+	TMPDIR=/tmp yosys -q -l build/timing/synth.log -c flow/synth.tcl > /dev/null
+	for corner in $(TIMING_CORNERS); do \
+	  CORNER=$$corner sta -no_splash -exit flow/timing.tcl > build/timing/$$corner.rpt 2>&1 || exit 1; \
+	  tail -6 build/timing/$$corner.rpt; \
+	done
+
 test: all
 	$(PYTHON) -m pytest -q tests
 

@@ -12,14 +12,18 @@ module duras_cal_test;
     localparam int  SERVO_MAX      = (64 << SERVO_FRACTION) - 1;
     localparam real TRIM_STEP_MV   = 1.22;
 
+    // Window of valid bit and slow, to be replaced by the measured capture rows
+    localparam int  WINDOW_OPEN    = 1400;  // ps after the rising edge that starts the decision
+    localparam int  WINDOW_CLOSE   = 150;   // ps after the next rising edge, the capture edge
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       freeze   = 1'b0;
-    logic       decision = 1'b0;
-    logic       slow     = 1'b0;
+    logic       freeze    = 1'b0;
+    logic       decision;
+    logic       slow;
     logic       clock_run = 1'b1;
     logic [6:0] trim;
     logic       lock;
@@ -68,7 +72,7 @@ module duras_cal_test;
     endfunction
 
     function automatic int trim_quarters();
-        return 4 * int'(dut.trim_code) + int'(dut.trim_fraction);
+        return 4 * trim_value() + int'(dut.trim_fraction);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -128,17 +132,33 @@ module duras_cal_test;
     // ------------------------------------------------------------------------
     // Bit timing
     // ------------------------------------------------------------------------
-    // Each bit is driven 100 ps after the rising edge with the trim and delay
-    // code of that edge, and the logic takes it at the falling edge.
-    int bit_count;
-    int lock_bit;
-    int code_at_lock;
+    // A bit is decided at a rising edge with the trim and delay code in force
+    // there. Its bit and slow are driven only inside the window and are X
+    // outside it, so a capture on any other edge takes an X. Every call
+    // starts 100 ps after a rising edge and returns 100 ps after the next.
+    time  decision_edge;
+    int   edge_trim;
+    int   edge_delay_code;
+    int   bit_count;
+    int   lock_bit;
+    int   code_at_lock;
+    logic last_flag;
+
+    always @(posedge clk) begin
+        decision_edge   = $time;
+        edge_trim       = trim_value();
+        edge_delay_code = delay_code;
+    end
 
     task automatic drive_bit(input logic data, input logic flag);
-        decision = data;
-        slow     = flag;
+        #(decision_edge + WINDOW_OPEN - $time);
+        decision  = data;
+        slow      = flag;
+        last_flag = flag;
         bit_count++;
         @(posedge clk);
+        decision <= #(WINDOW_CLOSE) 1'bx;
+        slow     <= #(WINDOW_CLOSE) 1'bx;
         #100;
         if (lock && lock_bit < 0) begin
             lock_bit     = bit_count;
@@ -151,16 +171,17 @@ module duras_cal_test;
         history = {history[5:0], prbs_bit()};
         level = 0.0;
         for (int k = 0; k < 7; k++) level += cursor(k) * (history[k] ? eye_mv : -eye_mv);
-        overdrive = level + offset_mv - trim_value() * TRIM_STEP_MV;
-        drive_bit(overdrive > 0.0, (overdrive < 0.0 ? -overdrive : overdrive) < flag_threshold_mv(delay_code));
+        overdrive = level + offset_mv - edge_trim * TRIM_STEP_MV;
+        drive_bit(overdrive > 0.0, (overdrive < 0.0 ? -overdrive : overdrive) < flag_threshold_mv(edge_delay_code));
     endtask
 
     task automatic model_bits(input int count);
         repeat (count) model_bit();
     endtask
 
+    // Reset is asserted before the next capture edge, which would otherwise
+    // take the X that follows the last driven bit.
     task automatic reset_dut();
-        @(posedge clk);
         #300 rst_n = 1'b0;
         @(posedge clk);
         #50 rst_n = 1'b1;
@@ -215,6 +236,21 @@ module duras_cal_test;
                 if (ones > 40 || ones < 24) locked_window_edges++;
             end
         end
+    end
+
+    // Out of reset no X may reach a register or an output, which catches an
+    // input taken outside its window.
+    int unknown_edges = 0;
+
+    always @(clk) begin
+        #1;
+        if (rst_n === 1'b1 && (^{dut.decision_q, dut.slow_q, dut.valid_q,
+                                 dut.servo, dut.servo_moved, dut.servo_up, dut.servo_reversed,
+                                 dut.ones_window, dut.ones_count, dut.slow_window, dut.slow_count,
+                                 dut.decision_count, dut.trim_fraction,
+                                 dut.reversal_window, dut.reversal_count, dut.trim_moved, dut.trim_up,
+                                 trim, lock, delay_code, dac_p, dac_n}) === 1'bx)
+            unknown_edges++;
     end
 
     always @(posedge clk) begin
@@ -490,7 +526,7 @@ module duras_cal_test;
         steps  = 0;
         for (int n = 0; n < 200; n++) begin
             model_bit();
-            if (slow) steps++;
+            if (last_flag) steps++;
             if (trim_value() != frozen_trim || delay_code != frozen_delay || lock) errors++;
         end
         freeze = 1'b0;
@@ -539,6 +575,8 @@ module duras_cal_test;
               $sformatf("%0d bits disagree", coding_errors));
         check("0 before lock T steps by whole codes only", coarse_errors == 0,
               $sformatf("%0d wrong steps", coarse_errors));
+        check("0 no X reaches a register or an output out of reset", unknown_edges == 0,
+              $sformatf("%0d clock edges with an X", unknown_edges));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
