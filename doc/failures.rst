@@ -151,3 +151,32 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. These figures come from scratch runs, not kept in the project, that even one coupling at a time in a copy of the extracted netlist and read the busy edges with the functions of duras/contribution.py.
 
 7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed.
+
+9 Capture edge and logic timing
+-------------------------------
+
+9.1 A valid flag on the rising edge, beside the capture register, steps the loop one decision earlier than the falling-edge logic when reset is released in the second half of the period, because the capture then holds a decision that the older logic never used. valid_q stays on the falling edge, so the first decision to act is the same for any release time.
+
+9.2 With bit and slow X outside their window, the testbench's reset task let one capture edge pass after the last driven bit, and the capture register took an X. The task now asserts reset before that edge.
+
+9.3 Icarus rejected a named assignment pattern for a packed struct and stopped on a member select of a variably indexed array, and it cannot select a constant bit of a vector inside an always_comb block. The logic assigns struct fields one by one and reads the group copies through small functions.
+
+9.4 A second module in rtl/duras_cal.sv breaks Verilator's DECLFILENAME rule, and a file of its own would change the cosim build line. The selection stays in rtl/duras_cal.sv, and flow/synth.tcl moves it into a module of its own before mapping.
+
+9.5 The first synthesis failed setup by 7.4 ns at the slow Liberty, because valid_q and the capture register drove some 180 and 60 inputs unbuffered. With ABC's buffering the full-period paths still failed by 1.7 ns, through a ripple of the code step, its negation and the saturation.
+
+9.6 ABC moved the captured pair deep into the candidate logic, eight gates from the loop registers, because it sees every register output arriving at once. The selection is mapped apart, and so are the arithmetic terms, which ABC otherwise merged with the late controls into carry chains.
+
+9.7 One sg13g2_mux4_1 per register input failed the half period even with four loads on its S0 select, which is slow and heavy, and a decode of the pair ahead of the capture left the input path with -1 ps. The capture register is now plain copies of bit and slow and of their complements, each selecting at most five register inputs through an AND-OR gate.
+
+9.8 Yosys merged the copies of the capture register, and later the copies of lock, trim and positive with the registers they copy, as equal registers. flow/synth.tcl splits them into single-bit cells and keeps them.
+
+9.9 The full-period logic failed by 0.9 ns after the selection was fixed. T is now stepped in sign and magnitude with carry flags, the disparity, rail and fraction conditions are registers set from the state before the step, and each group of trim registers decodes the step on its own copies of lock, the disparity flags, the rails and valid_q. The worst setup slack went from -0.9 to -0.45, -0.16 and +0.024 ns.
+
+9.10 With freeze in the step decode, its 0.5 ns arrival after the falling edge left the freeze path 0.58 ns short, because it then passes the decode and the candidate multiplexers. freeze holds the servo and trim registers in the selection instead.
+
+9.11 dfflibmap put an inverter at the input and output of every register that resets to one, so delay_code[5] had a gate after its register. flow/set_flops.v maps such registers to a cleared sg13g2_dfrbp_1 that stores the complement and is read at Q_N. The kit's only flip-flop with an asynchronous set is a scan cell with 0.52 ns from clock to Q.
+
+9.12 OpenSTA's `get_nets -quiet` returns a null object for an unconnected pin, not an empty string, so naming a register by its output net stopped the timing script. flow/timing.tcl catches the lookup.
+
+9.13 The testbench takes 198 s in Icarus with this logic against 15 s before, because the many small decode functions are evaluated again at every change of their inputs. This is not repaired.

@@ -90,7 +90,7 @@ module duras_cal #(
     // slow. The falling edge that follows steps the loop, so decision n+2
     // still sees the new trim.
     //
-    // The pair selects some 60 register inputs within half a period, which
+    // The pair selects some 70 register inputs within half a period, which
     // leaves no room for a buffer tree or an inverter. Each group of loop
     // registers therefore takes its own copies of the capture register and
     // of its complement, each driving at most LOADS register inputs. The

@@ -1,0 +1,75 @@
+Calibration logic timing
+========================
+
+1 Design
+--------
+
+duras_cal takes bit and slow of decision n at the next rising edge of clki, a full period after the decision, and steps the loop at the falling edge that follows, so decision n+2 still sees the new trim. Every other register runs on the falling edge. The path from the capture register to the loop registers has half a period, so the next state of each loop register is computed from the loop registers alone, for each captured pair, over the full period, and the pair only selects one. trim, dac_p, dac_n, delay_code and lock come straight from registers.
+
+The registers are split between the edges as the table shows.
+
+=============== ======= =====================================================================
+Edge            Bits    Registers
+=============== ======= =====================================================================
+Rising          52      Copies of slow, decision and their complements (slow_q, steady_q,
+                        decision_q, zero_q, step_slow_q, step_steady_q, step_decision_q,
+                        step_zero_q), each selecting at most five register inputs
+Falling         260     valid_q, servo, the ones, slow and reversal histories and counts,
+                        trim, dac_p, dac_n, the fraction, lock, and the flags and copies
+                        that keep the next-state logic shallow
+=============== ======= =====================================================================
+
+The half-period path is a two-level selection from the copies of the captured pair, with freeze holding the servo and trim registers in the same gates. The full-period path carries the candidate logic. To fit it in one period at the slow Liberty, the magnitude of T keeps carry flags (ones_below, nonzero_below), the fraction keeps flags for its ends and its sign, the rails and the codes next to them are flags, and each group of trim registers decodes the step on copies of lock, the disparity flags, the rails and valid_q of its own. The flow keeps those copies apart and maps the selection and the arithmetic terms as modules of their own.
+
+A comparison of this logic with the falling-edge logic of commit 6c4ce94, fed the same decisions, random flags, freeze toggles and reset releases at random points of the period, agreed on every register of the older logic and on every output at both edges of every cycle, about 2.1 million edges over five seeds, including locked runs against both rails. That comparison was a scratch run and is not kept in the project.
+
+2 Run
+-----
+
+The figures below come from `make timing` on commit 49cbb03, run on 2026-12-23 at 15:53 UTC. It synthesises rtl/duras_cal.sv with Yosys 0.69 (read_slang, flow/synth.tcl) to sg13g2_stdcell, mapped at sg13g2_stdcell_slow_1p08V_125C, and times the netlist with OpenSTA 3.1.0 (flow/timing.tcl) at sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C with flow/duras_cal.sdc, an ideal clock and `set_timing_derate -early 0.95 -late 1.05`. The reports are written to build/timing and are not kept.
+
+3 Netlist
+---------
+
+The synthesised netlist has 1892 cells and 30735 um2 of cell area, of which 312 are flip-flops (252 sg13g2_dfrbpq_1 and 60 sg13g2_dfrbp_1) with 15502 um2. Registers that reset to one are cleared sg13g2_dfrbp_1 cells that store the complement and are read at Q_N (flow/set_flops.v). The selection module holds 299 cells and the arithmetic terms 239.
+
+4 Constraints
+-------------
+
+flow/duras_cal.sdc sets the constraints in the table. All delays are in ns.
+
+============================ ========= ========= ============== ==========================================
+Pins                         Max       Min       Reference      Basis
+============================ ========= ========= ============== ==========================================
+decision, slow               1.4       0.15      rising edge    placeholders for the capture rows
+freeze                       0.5       0         falling edge   a falling-edge register of the receiver
+rst_n release                0.5       0         rising edge    the slice benches release it at that edge
+outputs                      0.4       0         rising edge    left to drivers, DACs and preamplifier
+============================ ========= ========= ============== ==========================================
+
+decision, slow and freeze are driven by sg13g2_buf_1 and every output drives one sg13g2_buf_1 input (2.1 fF), as in duras_top. rst_n and clk are ideal.
+
+5 Results
+---------
+
+The run met every check at both corners. The table gives the worst slack of each check with its start and end point, named after the register net and the cell pin in the netlist.
+
+=================== ========== ========== ========================================================
+Check               slow (ns)  fast (ns)  Worst path at slow
+=================== ========== ========== ========================================================
+Setup, all paths    0.024      0.390      fraction_bottom to near_rail (full period)
+Hold                0.373      0.159      ones_window[33] to ones_window[34]
+Half period         0.039      0.601      step_slow_q[8] to trim_copy[4] (net magnitude[4])
+Capture of inputs   0.044      0.390      slow to steady_q[3]
+freeze              0.284      0.992      freeze to lock_copy[8]
+Outputs             0.156      0.402      servo[4] to delay_code[3]
+Recovery of rst_n   0.301      0.422      rst_n to lock_copy[8]
+Removal of rst_n    0.162      0.063      rst_n to slow_q[3]
+=================== ========== ========== ========================================================
+
+At fast the worst setup path is the capture of slow. The setup margin at slow is 24 ps on the full period and 44 ps on the capture, so the capture tolerates bit and slow settling up to about 1.44 ns after their edge at slow with this synthesis.
+
+6 Not covered
+-------------
+
+The run has no clock tree, so clk and the inverted clock of the falling-edge registers arrive ideally, and no buffer tree on rst_n, which drives 312 reset pins. It has no wires and no placement, only pin loads. It does not cover the analog side: the settling of bit and slow before the capture edge, which the capture rows are to measure, and the settling of the trim current after a code change, which at slow takes longer than the 0.4 ns left to the outputs. The typical Liberty was not run. The constraints for freeze and rst_n are assumptions about logic that is not designed yet.
