@@ -115,7 +115,7 @@ Rdrive3 code3 dly3 2k
 Rdrive4 code4 dly4 2k
 Rdrive5 code5 dly5 2k
 
-.save v(vdda) v(clki) v(xdet.clock) v(latp) v(latn) v(slow) i(vdetect)
+.save v(vdda) v(vddd) v(clki) v(clki_next) v(xdet.clock) v(latp) v(latn) v(slow) i(vdetect)
 
 *-----------------------------------------------------------------------------
 * Runs and figures
@@ -123,10 +123,12 @@ Rdrive5 code5 dly5 2k
 .control
 * Delays run from clki to the detector's clock node, decisions from clki to
 * the first latch output crossing mid-supply. A 5 ps step moved the code
-* steps by under 0.05 ps.
-tran 10p 157n
+* steps by under 0.05 ps. Each flag is read where the logic captures it, at
+* the next rising edge out of its clock buffer.
+tran 10p 158n
 let supply = v(vdda)[0]
 let half = supply/2
+let logic_half = v(vddd)[0]/2
 let lower = (v(latp) + v(latn) - abs(v(latp) - v(latn)))/2
 let missing = 0
 
@@ -137,13 +139,17 @@ let flags = vector(64)
 let n = 0
 while n lt 64
   let from = n*2n + 6.5n
-  let at = n*2n + 8.9n
+  let later = n*2n + 8.5n
   let d = -1
   let t = -1
+  let capture = -1
   let flag = -1
   meas tran d trig v(clki) val=$&half rise=1 td=$&from targ v(xdet.clock) val=$&half rise=1 td=$&from
   meas tran t trig v(clki) val=$&half rise=1 td=$&from targ lower val=$&half fall=1 td=$&from
-  meas tran flag find v(slow) at=$&at
+  meas tran capture when v(clki_next)=$&logic_half rise=1 td=$&later
+  if capture gt 0
+    meas tran flag find v(slow) at=$&capture
+  end
   if d lt 0 or t lt 0 or flag lt -0.5
     let missing = missing + 1
   end
@@ -233,13 +239,17 @@ let lost = 0
 let n = 68
 while n lt 78
   let from = n*2n + 0.5n
-  let at = n*2n + 2.9n
+  let later = n*2n + 2.5n
   let d = -1
   let t = -1
+  let capture = -1
   let flag = -1
   meas tran d trig v(clki) val=$&half rise=1 td=$&from targ v(xdet.clock) val=$&half rise=1 td=$&from
   meas tran t trig v(clki) val=$&half rise=1 td=$&from targ lower val=$&half fall=1 td=$&from
-  meas tran flag find v(slow) at=$&at
+  meas tran capture when v(clki_next)=$&logic_half rise=1 td=$&later
+  if capture gt 0
+    meas tran flag find v(slow) at=$&capture
+  end
   if d lt 0 or t lt 0 or flag lt -0.5
     let lost = lost + 1
   end

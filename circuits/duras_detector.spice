@@ -161,35 +161,73 @@ Xbusy_n     busy      done     vss       vss  sg13_lv_nmos w=1u l=0.13u as=0.34p
 Xbusy_p     busy      done     vdda      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 *-----------------------------------------------------------------------------
-* Flip-flop
+* Sampler
 *-----------------------------------------------------------------------------
 * sample buffer
-* The buffer keeps the flip-flop's switching off the clock node, so the
-* delay does not depend on the flag.
-Xsample_b_p sample_b  clock    vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsample_b_n sample_b  clock    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsample_p   sample    sample_b vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ drives four clock gates
-Xsample_n   sample    sample_b vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The buffer keeps the sampler's switching off the clock node, so the
+* delay does not depend on the flag. Its first stage drives the link up
+* to the sampler strip, where the second stage sits beside its loads. The
+* rising path sets where the catch latch closes, and so the data band in
+* code, and the falling path how soon the slave opens.
+Xsample_b_p        sample_b        clock         vdda            vdda sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ opens the slave early at slow
+Xsample_b_n        sample_b        clock         vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ places the sample instant
+Xsample_p          sample          sample_b      vdda            vdda sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ places the sample instant
+Xsample_n          sample          sample_b      vss             vss  sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ opens the slave early at slow
 
-* true single-phase flip-flop
-* The third stage floats while the sample clock is low, so a weak keeper
-* holds it.
-Xhold_p     hold      busy     vdda      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u        $ the decided edge rises through this stack
-Xfirst_p    first     sample   hold      vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xfirst_n    first     busy     vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsecond_p   second    sample   vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsecond_n1  second    first    evaluate  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xsecond_n2  evaluate  sample   vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_p    third     second   vdda      vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_n1   third     sample   pass      vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xthird_n2   pass      second   vss       vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* later complement of sample
+* The flag latch opens through it only once sample has risen, after the
+* slave has closed, and it closes through it before the catch latch lets
+* a rising busy in.
+Xsample_late_b_p   sample_late_b   sample        vdda            vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ closes the flag latch fast
+Xsample_late_b_n   sample_late_b   sample        vss             vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* keeper and output
-Xsampled_p  sampled   third    vdda      vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsampled_n  sampled   third    vss       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xkeep_p     third     sampled  vdda      vdda sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ weak, long
-Xkeep_n     third     sampled  vss       vss  sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ weak, long
-Xslow_p     slow      third    vdda      vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ one standard-cell input and a route
-Xslow_n     slow      third    vss       vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* catch latch, open while sample is low
+* It follows busy and keeps what it held as sample rose. A decision that
+* ends at that instant leaves it between the rails, and its feedback
+* settles it to a rail long before the slave opens.
+Xcatch_up_p        catch_up        sample        vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the decided edge rises through this stack
+Xcatch_p           caught_b        busy          catch_up        vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xcatch_n           caught_b        sample_late_b catch_down      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcatch_down_n      catch_down      busy          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xcaught_p          caught          caught_b      vdda            vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcaught_n          caught          caught_b      vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcatch_keep_up_p   catch_keep_up   caught        vdda            vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so a late busy edge still turns it
+Xcatch_keep_p      caught_b        sample_late_b catch_keep_up   vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xcatch_keep_n      caught_b        sample        catch_keep_down vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xcatch_keep_down_n catch_keep_down caught        vss             vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* copy of caught
+* The flag latch's wide inputs hang on this copy, not on the catch latch,
+* because their charge depends on the stored flag and would make the
+* sample instant depend on the last decision.
+Xcaught_copy_p     caught_copy     caught_b      vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the flag latch's inputs
+Xcaught_copy_n     caught_copy     caught_b      vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* flag latch, open while sample is high
+Xflag_in_up_p      flag_in_up      caught_copy   vdda            vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ sets the flag well inside the high phase at slow
+Xflag_in_p         flag_b          sample_late_b flag_in_up      vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xflag_in_n         flag_b          sample        flag_in_down    vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xflag_in_down_n    flag_in_down    caught_copy   vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xflag_p            flag            flag_b        vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xflag_n            flag            flag_b        vss             vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xflag_keep_up_p    flag_keep_up    flag          vdda            vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xflag_keep_p       flag_b          sample        flag_keep_up    vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xflag_keep_n       flag_b          sample_late_b flag_keep_down  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xflag_keep_down_n  flag_keep_down  flag          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* slave and output, open while sample is low
+* The slave opens when sample falls, after clki has fallen, so slow changes
+* at most once a cycle and holds through the next rising edge of clki,
+* where the logic captures it.
+Xpass_up_p         pass_up         flag          vdda            vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ the slave settles soon after it opens at slow
+Xpass_p            held_b          sample        pass_up         vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpass_n            held_b          sample_b      pass_down       vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xpass_down_n       pass_down       flag          vss             vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xkeep_up_p         keep_up         slow          vdda            vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_p            held_b          sample_b      keep_up         vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_n            held_b          sample        keep_down       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_down_n       keep_down       slow          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xslow_p            slow            held_b        vdda            vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ a standard-cell input and a route, settled early at slow
+Xslow_n            slow            held_b        vss             vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends duras_detector

@@ -151,3 +151,24 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. These figures come from scratch runs, not kept in the project, that even one coupling at a time in a copy of the extracted netlist and read the busy edges with the functions of duras/contribution.py.
 
 7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed.
+
+9 Flag sampler
+--------------
+
+9.1 A StrongARM amplifier on busy and its complement stalled when busy fell while it evaluated. The side that had begun to fall lost its pull-down with busy, and on the schematic set_b stayed near 0.55 V for 700 ps, so the SR latch after it sat between the rails. A device joining the inner nodes while sample was high removed the stall but cut the amplifier's gain.
+
+9.2 On the extracted strip the amplifier decided about 100 ps after sample rose. Its inner nodes and outputs carried 9 to 13 fF of wiring, the rising edge of sample lifted them by 0.15 to 0.45 V, and busy falling on the track beside reset_b pulled that output down. Its sample instant lay some 120 ps later than the old flip-flop's, which put the data band below code 0 at tt, and its precharged nodes added about 40 uW. The sampler became three static latches instead: a catch latch on busy, a flag latch and the slave. The catch latch loads busy with 1.5 um of gate, as the old flip-flop did.
+
+9.3 The sampler's 19 devices a row did not fit left of the sensing stage. The PMOS row is packed against its neighbours, the series nodes of each stack are joined by a short bar instead of a track, two nets that never meet share a level, and both strips run on by 12 um past the last driver, so the sensing stage and its tracks keep their shape.
+
+9.4 With the heavier strip the two-stage sample buffer took 170 ps from clock to sample, and its delay moved the data band by about a code per 3 ps. The rising path (sample_b_n and sample_p) is sized so that the catch latch closes about 100 ps after the clock edge at tt, near where the old flip-flop sampled.
+
+9.5 The first catch latch opened through sample_b while the flag latch was still open at the falling edge of sample. At slow and code 63 busy rises for the next cycle at about that instant, so the next cycle's busy could reach the flag. Its NMOS path now opens through sample_late_b, after the flag latch has closed, and the flag latch opens through sample_late_b only after the slave has closed.
+
+9.6 At slow and code 63 the slave opened 0.8 ns after clki fell, because the ramp recharges in 450 ps and the buffer's falling path took 360 ps, and slow settled 46 ps before the capture edge. The buffer's falling path (sample_b_p and sample_n) is four times wider, and the flag latch, the later complement, the slave and the output stage are stronger, which leaves about 260 ps there.
+
+9.7 The detector bench read each flag 1.9 ns after its clock edge, before the new sampler had set it at slow, so the flags it read belonged to the cycle before. It now reads slow at the logic's capture edge.
+
+9.8 At slow the catch latch needs busy to have fallen some 200 ps before sample rises, and a decision near that instant leaves it between the rails for hundreds of picoseconds, because its keeper is weak. The stored flag then tips it, so the threshold depends on the last flag. The flag latch's wide inputs now hang on a copy of caught, which narrowed the effect, but it is not removed: a fixed overdrive at code 32 reads as slow after a slow flag and as not slow after a clear one over some 10 to 20 ps of decision time. A strong keeper settled the latch quickly but lengthened its setup to about 320 ps at slow and moved the data band to codes 44 to 61 at tt and fast, so it was undone.
+
+9.9 The sampler bench places its fine sweep from two coarse runs, the second 32 ps each side of the first estimate in 4 ps steps. At slow the history dependence of 9.8 moves the boundary between runs by more than the fine sweep's reach, and the bench reports that slow did not change both ways.

@@ -32,31 +32,50 @@ set sense_pitch 2.4
 # ----------------------------------------------------------------------------
 # Other device sizes
 # ----------------------------------------------------------------------------
-#   name        kind  drain     gate      source     w(um)  l(um)  fingers
+#   name              kind  drain           gate          source          w(um)  l(um)  fingers
 set mos_sizes {
-    ramp_p      pmos  ramp      clki      vdda       4      0.13   4
-    ramp_n      nmos  ramp      clki      ramp_tail  2      0.13   2
-    clock_p     pmos  clock     ramp      vdda       1.6    0.13   1
-    clock_n     nmos  clock     ramp      vss        0.8    0.13   1
-    sample_b_p  pmos  sample_b  clock     vdda       0.6    0.13   1
-    sample_b_n  nmos  sample_b  clock     vss        0.3    0.13   1
-    sample_p    pmos  sample    sample_b  vdda       1.2    0.13   2
-    sample_n    nmos  sample    sample_b  vss        0.6    0.13   1
-    hold_p      pmos  hold      busy      vdda       1.2    0.13   2
-    first_p     pmos  first     sample    hold       1.2    0.13   2
-    first_n     nmos  first     busy      vss        0.3    0.13   1
-    second_p    pmos  second    sample    vdda       0.6    0.13   1
-    second_n1   nmos  second    first     evaluate   0.6    0.13   1
-    second_n2   nmos  evaluate  sample    vss        0.6    0.13   1
-    third_p     pmos  third     second    vdda       0.6    0.13   1
-    third_n1    nmos  third     sample    pass       0.6    0.13   1
-    third_n2    nmos  pass      second    vss        0.6    0.13   1
-    sampled_p   pmos  sampled   third     vdda       0.5    0.13   1
-    sampled_n   nmos  sampled   third     vss        0.3    0.13   1
-    keep_p      pmos  third     sampled   vdda       0.15   1      1
-    keep_n      nmos  third     sampled   vss        0.15   1      1
-    slow_p      pmos  slow      third     vdda       1      0.13   1
-    slow_n      nmos  slow      third     vss        0.5    0.13   1
+    ramp_p            pmos  ramp            clki          vdda            4      0.13   4
+    ramp_n            nmos  ramp            clki          ramp_tail       2      0.13   2
+    clock_p           pmos  clock           ramp          vdda            1.6    0.13   1
+    clock_n           nmos  clock           ramp          vss             0.8    0.13   1
+    sample_b_p        pmos  sample_b        clock         vdda            4.8    0.13   4
+    sample_b_n        nmos  sample_b        clock         vss             0.6    0.13   1
+    sample_p          pmos  sample          sample_b      vdda            1.4    0.13   2
+    sample_n          nmos  sample          sample_b      vss             2.4    0.13   2
+    sample_late_b_p   pmos  sample_late_b   sample        vdda            2.4    0.13   2
+    sample_late_b_n   nmos  sample_late_b   sample        vss             1.2    0.13   1
+    catch_up_p        pmos  catch_up        sample        vdda            1.2    0.13   1
+    catch_p           pmos  caught_b        busy          catch_up        1.2    0.13   1
+    catch_n           nmos  caught_b        sample_late_b catch_down      0.3    0.13   1
+    catch_down_n      nmos  catch_down      busy          vss             0.3    0.13   1
+    caught_p          pmos  caught          caught_b      vdda            0.6    0.13   1
+    caught_n          nmos  caught          caught_b      vss             0.6    0.13   1
+    catch_keep_up_p   pmos  catch_keep_up   caught        vdda            0.15   0.13   1
+    catch_keep_p      pmos  caught_b        sample_late_b catch_keep_up   0.15   0.13   1
+    catch_keep_n      nmos  caught_b        sample        catch_keep_down 0.15   0.13   1
+    catch_keep_down_n nmos  catch_keep_down caught        vss             0.15   0.13   1
+    caught_copy_p     pmos  caught_copy     caught_b      vdda            1.2    0.13   1
+    caught_copy_n     nmos  caught_copy     caught_b      vss             0.6    0.13   1
+    flag_in_up_p      pmos  flag_in_up      caught_copy   vdda            2.4    0.13   2
+    flag_in_p         pmos  flag_b          sample_late_b flag_in_up      2.4    0.13   2
+    flag_in_n         nmos  flag_b          sample        flag_in_down    0.6    0.13   1
+    flag_in_down_n    nmos  flag_in_down    caught_copy   vss             0.6    0.13   1
+    flag_p            pmos  flag            flag_b        vdda            1.2    0.13   1
+    flag_n            nmos  flag            flag_b        vss             1.2    0.13   1
+    flag_keep_up_p    pmos  flag_keep_up    flag          vdda            0.3    0.13   1
+    flag_keep_p       pmos  flag_b          sample        flag_keep_up    0.3    0.13   1
+    flag_keep_n       nmos  flag_b          sample_late_b flag_keep_down  0.3    0.13   1
+    flag_keep_down_n  nmos  flag_keep_down  flag          vss             0.3    0.13   1
+    pass_up_p         pmos  pass_up         flag          vdda            2.4    0.13   2
+    pass_p            pmos  held_b          sample        pass_up         2.4    0.13   2
+    pass_n            nmos  held_b          sample_b      pass_down       1.2    0.13   1
+    pass_down_n       nmos  pass_down       flag          vss             1.2    0.13   1
+    keep_up_p         pmos  keep_up         slow          vdda            0.3    0.13   1
+    keep_p            pmos  held_b          sample_b      keep_up         0.3    0.13   1
+    keep_n            nmos  held_b          sample        keep_down       0.3    0.13   1
+    keep_down_n       nmos  keep_down       slow          vss             0.3    0.13   1
+    slow_p            pmos  slow            held_b        vdda            2      0.13   2
+    slow_n            nmos  slow            held_b        vss             1      0.13   1
 }
 
 # Select and tie inverters are 0.15 um per load unit, in fingers of at
@@ -112,30 +131,49 @@ foreach {plate bit units} $columns {
 }
 
 # drivers right of the array, the ramp's nearest
-set driver_pmos {ramp_p clock_p sample_b_p sample_p}
+set driver_pmos {ramp_p clock_p sample_b_p}
 foreach bit {0 1 2 3 4 5} {
     lappend driver_pmos select${bit}_p tie${bit}_p
 }
-set driver_nmos {ramp_n clock_n sample_b_n sample_n}
-set flop_pmos {hold_p first_p second_p third_p sampled_p keep_p slow_p busy_p}
-set flop_nmos {first_n second_n1 second_n2 third_n1 third_n2 sampled_n keep_n slow_n busy_n}
+set driver_nmos {ramp_n clock_n sample_b_n}
+
+# sampler left of the sensing stage: the last sample buffer, slave, flag
+# latch, the later complement, catch latch with its copy and the busy
+# inverter
+set sampler_pmos {
+    sample_p
+    keep_up_p keep_p pass_up_p pass_p slow_p
+    flag_keep_up_p flag_keep_p flag_in_up_p flag_in_p flag_p
+    sample_late_b_p
+    catch_keep_up_p catch_keep_p catch_up_p catch_p caught_p caught_copy_p
+    busy_p
+}
+set sampler_nmos {
+    sample_n
+    keep_down_n keep_n pass_down_n pass_n slow_n
+    flag_keep_down_n flag_keep_n flag_in_down_n flag_in_n flag_n
+    sample_late_b_n
+    catch_keep_down_n catch_keep_n catch_down_n catch_n caught_n caught_copy_n
+    busy_n
+}
 
 # ----------------------------------------------------------------------------
 # Drawing rules
 # ----------------------------------------------------------------------------
-set cap_pitch_x   1.75
-set cap_pitch_y   1.74
-set column_pitch  5.7
-set bit_gap       4.0
-set track_pitch   0.6
+set cap_pitch_x      1.75
+set cap_pitch_y      1.74
+set column_pitch     5.7
+set bit_gap          4.0
+set track_pitch      0.6
 # done lies nearer latn than latp, because the PMOS stubs that reach latp
 # cross it, and this evens its coupling to the two outputs. The core's latp
 # track runs on to even their loads again.
-set track_shift   {done 0.065}
-set track_width   0.3
-set pad           0.4
-set column_gap    0.55
-set link_margin   3.2
+set track_shift      {done 0.065}
+set track_width      0.3
+set pad              0.4
+set column_gap       0.55
+set link_margin      3.2
+set strip_extension  12.0
 
 # ============================================================================
 # Drawing helpers
@@ -333,13 +371,15 @@ proc device_span {device} {
 # Strips
 # ----------------------------------------------------------------------------
 # A strip is a PMOS row over a channel over an NMOS row, with vss below and
-# vdda above. Each net gets one Metal3 track, in the order given, and the
-# stubs of both rows land on it with a single via, and the stubs of nets
-# with no track are returned for the caller to wire. A row entry is
-# {name mirror device}, where device defaults to name and names the size
-# table entry, or {skip x}, which leaves the row empty up to x. Extra
-# {net x} pairs stretch a track to reach x. Returns the tracks, where each
-# starts, the rail heights and the right edge.
+# vdda above. Each level of the order holds the Metal3 track of one net, or
+# of several nets that keep apart along it, and the stubs of both rows land
+# on their track with a single via. The stubs of nets with no track are
+# returned for the caller to wire. A row entry is
+# {name mirror device packed}, where device defaults to name and names the
+# size table entry and a packed device of 1 moves left against the one
+# before, {skip x}, which leaves the row empty up to x, or {space d}, which
+# leaves d um empty. Extra {net x} pairs stretch a track to reach x. Returns
+# the tracks, where each starts, the rail heights and the right edge.
 proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
     global track_pitch track_width track_shift
     set gate_n [expr {$bottom + 2.4}]
@@ -355,16 +395,24 @@ proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
                 set cursor [expr {max($cursor, [lindex $entry 1])}]
                 continue
             }
-            lassign $entry name mirror device_name
+            if {[lindex $entry 0] eq "space"} {
+                set cursor [expr {$cursor + [lindex $entry 1]}]
+                continue
+            }
+            lassign $entry name mirror device_name packed
             if {$device_name eq ""} {
                 set device_name $name
             }
             lassign [dict get $sizes $device_name] kind drain gate source w l fingers
             set device [place_mos $name $kind $w $l $fingers [expr {$cursor + 0.6}] $gate_y $side $mirror]
             lassign [device_span $device] low high
-            if {$low < $cursor} {
+            if {$low < $cursor || ($packed eq "1" && $low > $cursor)} {
                 select cell $name
-                move e [internal [expr {$cursor - $low}]]
+                if {$low < $cursor} {
+                    move e [internal [expr {$cursor - $low}]]
+                } else {
+                    move w [internal [expr {$low - $cursor}]]
+                }
                 select clear
                 set moved [expr {$cursor - $low}]
                 set contacts {}
@@ -410,9 +458,11 @@ proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
     set tracks {}
     set spread {}
     set index 0
-    foreach net $order {
-        set shift [expr {[dict exists $track_shift $net] ? [dict get $track_shift $net] : 0.0}]
-        dict set tracks $net [expr {$first_track + $index * $track_pitch + $shift}]
+    foreach level $order {
+        foreach net $level {
+            set shift [expr {[dict exists $track_shift $net] ? [dict get $track_shift $net] : 0.0}]
+            dict set tracks $net [expr {$first_track + $index * $track_pitch + $shift}]
+        }
         incr index
     }
     set loose {}
@@ -444,8 +494,59 @@ proc build_strip {left bottom pmos_row nmos_row order sizes {extra {}}} {
         dict set ends $net $end
         hwire metal3 [dict get $tracks $net] $start $end $track_width
     }
+
+    # nets that share a level must keep apart along it
+    foreach level $order {
+        set extents {}
+        foreach net $level {
+            if {[dict exists $starts $net]} {
+                lappend extents [list [dict get $starts $net] [dict get $ends $net] $net]
+            }
+        }
+        set extents [lsort -real -index 0 $extents]
+        for {set i 1} {$i < [llength $extents]} {incr i} {
+            lassign [lindex $extents [expr {$i - 1}]] - previous_end previous_net
+            lassign [lindex $extents $i] next_start - next_net
+            if {$next_start - $previous_end < 0.3} {
+                error "tracks $previous_net and $next_net share a level and meet"
+            }
+        }
+    }
     return [dict create tracks $tracks starts $starts ends $ends vss $vss_y vdda $vdda_y left $left \
         right $right loose $loose placed $placed]
+}
+
+# Series devices whose shared node has no track sit side by side, the drain
+# column of one next to the source column of the other, and a short bar on
+# the row's stub metal joins the two beyond the diffusion.
+proc join_stubs {stubs} {
+    set nets {}
+    foreach stub $stubs {
+        lassign $stub net x y side
+        dict lappend nets $net [list $x $y $side]
+    }
+    dict for {net points} $nets {
+        if {[llength $points] != 2} {
+            error "$net has [llength $points] stubs and no track"
+        }
+        lassign [lsort -real -index 0 $points] first second
+        lassign $first x1 y1 side
+        lassign $second x2 y2 other
+        if {$side ne $other || $x2 - $x1 > 0.7} {
+            error "the stubs of $net are not neighbours in one row"
+        }
+        if {$side eq "up"} {
+            set layer metal2
+            set y [expr {min($y1, $y2)}]
+        } else {
+            set layer metal4
+            set y [expr {max($y1, $y2)}]
+        }
+        foreach x [list $x1 $x2] from [list $y1 $y2] {
+            vwire $layer $x [expr {min($from, $y) - 0.15}] [expr {max($from, $y) + 0.15}] 0.3
+        }
+        hwire $layer $y [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] 0.3
+    }
 }
 
 # Metal1 rails with substrate and well ties, 0.6 um wide, centred on the
@@ -649,16 +750,20 @@ foreach {plate bit units} $columns {
     set start [expr {$start + $column_pitch}]
     set previous $bit
 }
-set gap       $start
-set ramp_x    [expr {$gap + 0.6}]
-set flop_left [expr {$gap + 1.6}]
-set vss_x     [expr {$flop_left + 0.6}]
-set vdda_x    [expr {$flop_left + 1.4}]
-set sample_x  [expr {$flop_left + 2.2}]
-lappend pmos_row [list skip [expr {$flop_left + $link_margin}]]
+set gap          $start
+set ramp_x       [expr {$gap + 0.6}]
+set sampler_left [expr {$gap + 1.6}]
+set vss_x        [expr {$sampler_left + 0.6}]
+set vdda_x       [expr {$sampler_left + 1.4}]
+set sample_b_x   [expr {$sampler_left + 2.2}]
+lappend pmos_row [list skip [expr {$sampler_left + $link_margin}]]
 foreach name $driver_pmos {
     lappend pmos_row [list $name 0]
 }
+
+# The sampler needs more room than the drivers, so the strips run on past
+# the last driver.
+lappend pmos_row [list space $strip_extension]
 
 # select and tie NMOS under the columns
 set nmos_row {}
@@ -668,16 +773,18 @@ foreach {plate bit units} $columns start $starts {
         lappend nmos_row [list skip [expr {$start + 0.1}]] [list select${bit}_n 0] [list tie${bit}_n 0]
     }
 }
-lappend nmos_row [list skip [expr {$flop_left + $link_margin}]]
+lappend nmos_row [list skip [expr {$sampler_left + $link_margin}]]
 foreach name $driver_nmos {
     lappend nmos_row [list $name 0]
 }
 
+# sample now has no device in this strip, and its empty level keeps the
+# other tracks where they were.
 set driver_order {ramp_tail sample_b clki ramp clock sample}
 foreach bit {0 1 2 3 4 5} {
     lappend driver_order dly$bit select$bit tie$bit
 }
-set extra [list ramp $ramp_x sample $sample_x]
+set extra [list ramp $ramp_x sample_b $sample_b_x]
 set driver [build_strip $left 0 $pmos_row $nmos_row $driver_order $sizes $extra]
 set driver_tracks [dict get $driver tracks]
 set driver_vss    [dict get $driver vss]
@@ -745,7 +852,7 @@ hwire metal3 [dict get $driver_tracks ramp_tail] [expr {$tail_x - 0.15}] [expr {
 vwire metal1 [dict get $starve vss] [expr {$starve_top - 1.0}] $driver_vss 0.3
 
 # ----------------------------------------------------------------------------
-# Flip-flop and sensing strip, beside the array
+# Sampler and sensing strip, beside the array
 # ----------------------------------------------------------------------------
 # The sensing stage ends the strip at the block's edge, where latp and latn
 # enter, so the latch outputs reach it without crossing the block. Both
@@ -758,9 +865,9 @@ set port_x      [expr {[dict get $driver right] - 0.3}]
 set sense_right [expr {$port_x - 0.6}]
 set sense_left  [expr {$sense_right - 4 * $sense_pitch}]
 foreach row {pmos nmos} {
-    set entries [list [list skip [expr {$flop_left + $link_margin}]]]
-    foreach name [set flop_$row] {
-        lappend entries [list $name 0]
+    set entries [list [list skip [expr {$sampler_left + $link_margin}]]]
+    foreach name [set sampler_$row] {
+        lappend entries [list $name 0 "" 1]
     }
     set index 0
     foreach entry [set sense_$row] {
@@ -769,23 +876,38 @@ foreach row {pmos nmos} {
     }
     set ${row}_row $entries
 }
-set flop_order {slow busy hold first sample second evaluate third pass sampled stack1 latp done latn stack2}
-set flop_bottom [expr {$driver_vdda + 1.4}]
-set flop [build_strip $flop_left $flop_bottom $pmos_row $nmos_row $flop_order $sizes \
-    [list latp $port_x latn $port_x latp $sense_left latn $sense_left sample $sample_x]]
-set flop_tracks [dict get $flop tracks]
+
+# slow stays alone on the lowest level, which the core's route continues to
+# the block's edge. sample_b ends at the slave and caught stays inside the
+# catch latch, so the two share a level.
+set sampler_order {
+    slow sample flag caught_b held_b {sample_b caught} caught_copy flag_b sample_late_b busy
+    stack1 latp done latn stack2
+}
+set sampler_bottom [expr {$driver_vdda + 1.4}]
+set sampler [build_strip $sampler_left $sampler_bottom $pmos_row $nmos_row $sampler_order $sizes \
+    [list latp $port_x latn $port_x latp $sense_left latn $sense_left sample_b $sample_b_x]]
+set sampler_tracks [dict get $sampler tracks]
+join_stubs [dict get $sampler loose]
+
+# The sensing devices must stand where the skips put them.
+foreach name {seen_p_m seen_p_p_a} {
+    set device [lindex [dict get [dict get $sampler placed] $name] 0]
+    if {[lindex [device_span $device] 0] > $sense_left + 0.32} {
+        error "the sampler reaches into the sensing stage, so strip_extension must grow"
+    }
+}
 
 # links between the strips
-foreach net {sample} {
-    via 3 $sample_x [dict get $driver_tracks $net]
-    via 3 $sample_x [dict get $flop_tracks $net]
-    vwire metal4 $sample_x [expr {[dict get $driver_tracks $net] - 0.15}] [expr {[dict get $flop_tracks $net] + 0.15}] 0.3
-}
+via 3 $sample_b_x [dict get $driver_tracks sample_b]
+via 3 $sample_b_x [dict get $sampler_tracks sample_b]
+vwire metal4 $sample_b_x [expr {[dict get $driver_tracks sample_b] - 0.15}] \
+    [expr {[dict get $sampler_tracks sample_b] + 0.15}] 0.3
 foreach net {vss vdda} {
     set x [set ${net}_x]
     stack $x [dict get $driver $net] 1 4
-    stack $x [dict get $flop $net] 1 4
-    vwire metal4 $x [dict get $driver $net] [dict get $flop $net] 0.3
+    stack $x [dict get $sampler $net] 1 4
+    vwire metal4 $x [dict get $driver $net] [dict get $sampler $net] 0.3
 }
 
 # ----------------------------------------------------------------------------
@@ -801,9 +923,9 @@ label_port idly  metal3 [dict get $starve idly] [expr {$starve_top - 12.0}]
 foreach bit {0 1 2 3 4 5} {
     label_port dly$bit metal3 [expr {[dict get $driver ends dly$bit] - 0.15}] [dict get $driver_tracks dly$bit]
 }
-label_port latp  metal3 $port_x [dict get $flop_tracks latp]
-label_port latn  metal3 $port_x [dict get $flop_tracks latn]
-label_port slow  metal3 [expr {[dict get $flop ends slow] - 0.15}] [dict get $flop_tracks slow]
+label_port latp  metal3 $port_x [dict get $sampler_tracks latp]
+label_port latn  metal3 $port_x [dict get $sampler_tracks latn]
+label_port slow  metal3 [expr {[dict get $sampler ends slow] - 0.15}] [dict get $sampler_tracks slow]
 
 # ----------------------------------------------------------------------------
 # Output
