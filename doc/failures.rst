@@ -180,3 +180,24 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 9.12 OpenSTA's `get_nets -quiet` returns a null object for an unconnected pin, not an empty string, so naming a register by its output net stopped the timing script. flow/timing.tcl catches the lookup.
 
 9.13 The testbench takes 198 s in Icarus with this logic against 15 s before, because the many small decode functions are evaluated again at every change of their inputs. This is not repaired.
+
+10 Flag sampler
+----------------
+
+10.1 A StrongARM amplifier on busy and its complement stalled when busy fell while it evaluated. The side that had begun to fall lost its pull-down with busy, and on the schematic set_b stayed near 0.55 V for 700 ps, so the SR latch after it sat between the rails. A device joining the inner nodes while sample was high removed the stall but cut the amplifier's gain.
+
+10.2 On the extracted strip the amplifier decided about 100 ps after sample rose. Its inner nodes and outputs carried 9 to 13 fF of wiring, the rising edge of sample lifted them by 0.15 to 0.45 V, and busy falling on the track beside reset_b pulled that output down. Its sample instant lay some 120 ps later than the old flip-flop's, which put the data band below code 0 at tt, and its precharged nodes added about 40 uW. The sampler became three static latches instead: a catch latch on busy, a flag latch and the slave. The catch latch loads busy with 1.5 um of gate, as the old flip-flop did.
+
+10.3 The sampler's 19 devices a row did not fit left of the sensing stage. The PMOS row is packed against its neighbours, the series nodes of each stack are joined by a short bar instead of a track, two nets that never meet share a level, and both strips run on by 12 um past the last driver, so the sensing stage and its tracks keep their shape.
+
+10.4 With the heavier strip the two-stage sample buffer took 170 ps from clock to sample, and its delay moved the data band by about a code per 3 ps. The rising path (sample_b_n and sample_p) is sized so that the catch latch closes about 100 ps after the clock edge at tt, near where the old flip-flop sampled.
+
+10.5 The first catch latch opened through sample_b while the flag latch was still open at the falling edge of sample. At slow and code 63 busy rises for the next cycle at about that instant, so the next cycle's busy could reach the flag. Its NMOS path now opens through sample_late_b, after the flag latch has closed, and the flag latch opens through sample_late_b only after the slave has closed.
+
+10.6 At slow and code 63 the slave opened 0.8 ns after clki fell, because the ramp recharges in 450 ps and the buffer's falling path took 360 ps, and slow settled 46 ps before the capture edge. The buffer's falling path (sample_b_p and sample_n) is four times wider, and the flag latch, the later complement, the slave and the output stage are stronger, which leaves about 260 ps there.
+
+10.7 The detector bench read each flag 1.9 ns after its clock edge, before the new sampler had set it at slow, so the flags it read belonged to the cycle before. It now reads slow at the logic's capture edge.
+
+10.8 At slow the catch latch needs busy to have fallen some 200 ps before sample rises, and a decision near that instant leaves it between the rails for hundreds of picoseconds, because its keeper is weak. The stored flag then tips it, so the threshold depends on the last flag. The flag latch's wide inputs now hang on a copy of caught, which narrowed the effect, but it is not removed: a fixed overdrive at code 32 reads as slow after a slow flag and as not slow after a clear one over some 10 to 20 ps of decision time. A strong keeper settled the latch quickly but lengthened its setup to about 320 ps at slow and moved the data band to codes 44 to 61 at tt and fast, so it was undone.
+
+10.9 The sampler bench places its fine sweep from two coarse runs, the second 32 ps each side of the first estimate in 4 ps steps. At slow the history dependence of 10.8 moves the boundary between runs by more than the fine sweep's reach, and the bench reports that slow did not change both ways.
