@@ -102,7 +102,7 @@ Rdrive3 code_low  dly3 2k
 Rdrive4 code_low  dly4 2k
 Rdrive5 code_high dly5 2k
 
-.save v(vdda) v(vddd) v(clki_next) v(slow) v(level) v(xdet.busy) v(xdet.sample_b) v(xdet.sample) v(xdet.flag)
+.save v(vdda) v(vddd) v(clki_next) v(slow) v(level) v(xdet.busy) v(xdet.sample_b) v(xdet.clki_b) v(xdet.clki_d) v(xdet.sample) v(xdet.flag)
 
 *-----------------------------------------------------------------------------
 * Runs and figures
@@ -184,8 +184,8 @@ repeat 2
       let at_boundary = mean_x + (boundary - mean_y)/slope
       let refine_start = exp(at_boundary + 32p/tau)
       let refine_rate = 64p/tau/30n
-      let fine_start = exp(at_boundary + 12p/tau)
-      let fine_rate = 0.36p/tau/2n
+      let fine_start = exp(at_boundary + 16.5p/tau)
+      let fine_rate = 0.5p/tau/2n
       set refine_start = "$&refine_start"
       set refine_rate = "$&refine_rate"
       set fine_start = "$&fine_start"
@@ -202,9 +202,11 @@ end
 * Fine run
 *-----------------------------------------------------------------------------
 * Cycles 0 to 9 settle the bias. Cycles 10 to 75 move the decision end
-* later by 0.36 ps a cycle, from 12 ps before the boundary to 12 ps after
-* it, and cycles 76 to 141 move it back. Cycles 143 to 151 turn the flag
-* every cycle at code 63, where the ramp recharges slowest.
+* later by 0.5 ps a cycle, from 16.5 ps before the boundary to 16.5 ps
+* after it, and cycles 76 to 141 move it back. The reach leaves room for
+* the boundary's move with the last flag, which at slow is larger still.
+* Cycles 143 to 151 turn the flag every cycle at code 63, where the ramp
+* recharges slowest.
 if $coarse_found eq 1
   alterparam sweep_start = $fine_start
   alterparam sweep_rate = $fine_rate
@@ -242,14 +244,10 @@ if $coarse_found eq 1
     end
     if n ge 10 and capture_at gt 0 and previous gt 0
       let sample_at = -1
-      let sample_top = -1
-      let sample_b_bottom = -1
       let busy_at = -1
       meas tran sample_at when v(xdet.sample)=$&half rise=1 td=$&rising
-      meas tran sample_top when v(xdet.sample)=$&high rise=1 td=$&rising
-      meas tran sample_b_bottom when v(xdet.sample_b)=$&low fall=1 td=$&rising
       meas tran busy_at when v(xdet.busy)=$&half fall=1 td=$&rising
-      if sample_at lt 0 or sample_top lt 0 or sample_b_bottom lt 0
+      if sample_at lt 0
         let lost = lost + 1
       end
       if n le 141 and busy_at lt 0
@@ -257,19 +255,26 @@ if $coarse_found eq 1
       end
 
       * slave closing against the flag latch's first move
-      * A rising flag reaches the slave through its NMOS, closed once sample_b
-      * is low, and a falling flag through its PMOS, closed once sample is
+      * A rising flag reaches the slave through its NMOS, closed once clki_b
+      * is low, and a falling flag through its PMOS, closed once clki_d is
       * high.
+      let clki_b_bottom = -1
+      let clki_d_top = -1
+      meas tran clki_b_bottom when v(xdet.clki_b)=$&low fall=1 td=$&rising
+      meas tran clki_d_top when v(xdet.clki_d)=$&high rise=1 td=$&rising
+      if clki_b_bottom lt 0 or clki_d_top lt 0
+        let lost = lost + 1
+      end
       let reach = sample_at + 0.8n
       let flag_rise = -1
       let flag_fall = -1
       meas tran flag_rise when v(xdet.flag)=$&low rise=1 from=$&rising to=$&reach
       meas tran flag_fall when v(xdet.flag)=$&high fall=1 from=$&rising to=$&reach
       if flag_rise gt 0
-        let race = min(race, flag_rise - sample_b_bottom)
+        let race = min(race, flag_rise - clki_b_bottom)
       end
       if flag_fall gt 0
-        let race = min(race, flag_fall - sample_top)
+        let race = min(race, flag_fall - clki_d_top)
       end
 
       * changes of slow between the previous capture edge and this one
@@ -368,6 +373,10 @@ if $coarse_found eq 1
       echo error: the sweep does not move the decision end 10 ps each side of the sample instant in steps of 0.6 ps at most
     end
   else
+    echo fine_lost = $&lost
+    echo fine_rises = $&sweep_rises
+    echo fine_falls = $&sweep_falls
+    echo fine_extreme_changes = $&extreme_changes
     echo error: a clock edge or a decision was lost, or slow did not change both ways in the fine run
   end
 else

@@ -168,11 +168,12 @@ Xbusy_p     busy      done     vdda      vdda sg13_lv_pmos w=2u l=0.13u as=0.68p
 * delay does not depend on the flag. Its first stage drives the link up
 * to the sampler strip, where the second stage sits beside its loads. The
 * rising path sets where the catch latch closes, and so the data band in
-* code, and the falling path how soon the slave opens.
-Xsample_b_p        sample_b        clock         vdda            vdda sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ opens the slave early at slow
+* code, and the falling path how soon the flag latch closes and the catch
+* latch opens again.
+Xsample_b_p        sample_b        clock         vdda            vdda sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ closes the flag latch soon after the ramp recharges
 Xsample_b_n        sample_b        clock         vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ places the sample instant
-Xsample_p          sample          sample_b      vdda            vdda sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ places the sample instant
-Xsample_n          sample          sample_b      vss             vss  sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ opens the slave early at slow
+Xsample_p          sample          sample_b      vdda            vdda sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ places the sample instant and the data band mid-range
+Xsample_n          sample          sample_b      vss             vss  sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ closes the flag latch soon after the ramp recharges
 
 * later complement of sample
 * The flag latch opens through it only once sample has risen, after the
@@ -181,10 +182,21 @@ Xsample_n          sample          sample_b      vss             vss  sg13_lv_nm
 Xsample_late_b_p   sample_late_b   sample        vdda            vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ closes the flag latch fast
 Xsample_late_b_n   sample_late_b   sample        vss             vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
+* slave clock
+* The slave opens as clki falls, not as the ramp recharges, which takes
+* some 450 ps more at slow and code 63.
+Xclki_b_p          clki_b          clki          vdda            vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ light on clki
+Xclki_b_n          clki_b          clki          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xclki_d_p          clki_d          clki_b        vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xclki_d_n          clki_d          clki_b        vss             vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * catch latch, open while sample is low
 * It follows busy and keeps what it held as sample rose. A decision that
-* ends at that instant leaves it between the rails, and its feedback
-* settles it to a rail long before the slave opens.
+* ends at that instant leaves it between the rails, and its weak keeper
+* settles it slowly: on the extracted detector at tt it hovered for some
+* 600 ps, past the fall of clki, and at slow sample rises only about
+* 200 ps before clki falls at code 32. A stronger keeper or a hold after
+* it lengthened the setup beyond the code range (failures 10.11).
 Xcatch_up_p        catch_up        sample        vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the decided edge rises through this stack
 Xcatch_p           caught_b        busy          catch_up        vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xcatch_n           caught_b        sample_late_b catch_down      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -215,17 +227,20 @@ Xflag_keep_p       flag_b          sample        flag_keep_up    vdda sg13_lv_pm
 Xflag_keep_n       flag_b          sample_late_b flag_keep_down  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xflag_keep_down_n  flag_keep_down  flag          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* slave and output, open while sample is low
-* The slave opens when sample falls, after clki has fallen, so slow changes
-* at most once a cycle and holds through the next rising edge of clki,
-* where the logic captures it.
+* slave and output, open while clki is low
+* The slave opens as clki falls, while the flag latch is still open until
+* sample falls, and closes as clki rises, before sample rises and the flag
+* latch opens again. slow holds through the next rising edge of clki,
+* where the logic captures it. It changes once a cycle once the catch
+* latch has settled by the time clki falls, which a decision ending at
+* the sample instant can defeat (failures 10.11).
 Xpass_up_p         pass_up         flag          vdda            vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ the slave settles soon after it opens at slow
-Xpass_p            held_b          sample        pass_up         vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xpass_n            held_b          sample_b      pass_down       vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xpass_p            held_b          clki_d        pass_up         vdda sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xpass_n            held_b          clki_b        pass_down       vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xpass_down_n       pass_down       flag          vss             vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xkeep_up_p         keep_up         slow          vdda            vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xkeep_p            held_b          sample_b      keep_up         vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xkeep_n            held_b          sample        keep_down       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_p            held_b          clki_b        keep_up         vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xkeep_n            held_b          clki_d        keep_down       vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xkeep_down_n       keep_down       slow          vss             vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xslow_p            slow            held_b        vdda            vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ a standard-cell input and a route, settled early at slow
 Xslow_n            slow            held_b        vss             vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -37,3 +37,22 @@ Clock to output at 5 mV (ps)         641       261       674                296
 ==================================== ========= ========= ================== ==================
 
 Every row of the specification that these benches measure (trim step and range, bias start-up, clock to output) holds at the crossings. The detector's largest step exceeds a quarter of the data band at three crossings, as it does at the sign-off corners, which signoff/pending lists. At fast_passives_slow it reaches half the band, because the hot fast latch makes the band only a few picoseconds wide while the worst-case MIM lengthens the steps. The data band stays inside the code range everywhere, so the delay servo can reach it. The loser's dip keeps at least 33 mV above the SR latch's switching point (slow_hot).
+
+3 Capture of bit and slow
+-------------------------
+
+The capture bench ran at the four crossings on the extracted core, with `signoff sim benches/crossings/capture.toml capture --corner CORNER` (the capture part of `make crossings`), on the sources of the landing that moved the detector's slave onto clki, finished at 23:33 UTC on 2026-12-23. Setup is the time from the settling of slow at delay code 63 to the capture edge, hold the time from the capture edge to the first change of bit or slow, and the window runs from the latest settling after the decision's own edge to the earliest change after the capture edge, all at clki's rising edge at the logic. The sign-off corners are given beside them from the runs of the same sources.
+
+==================== ========== ========= ================= ==================
+Corner               Setup (ps) Hold (ps) Window open (ps)  Window close (ps)
+==================== ========== ========= ================= ==================
+slow_hot             96         604       1903              604
+fast_cold            791        246       1209              246
+slow_passives_fast   315        586       1684              586
+fast_passives_slow   780        281       1220              281
+slow (sign-off)      203        587       1796              587
+tt (sign-off)        668        370       1333              370
+fast (sign-off)      782        282       1218              282
+==================== ========== ========= ================= ==================
+
+Slow process at 85 C with slow passives leaves 96 ps of setup, short of the 150 ps that the project's capture rows ask at the sign-off corners. There the ramp is slowest, so at code 63 sample rises latest and slow settles 1.9 ns after its edge. This is listed in signoff/pending. Hold is at least 246 ps everywhere.

@@ -211,3 +211,38 @@ The third round ran the landed slice with other data, injections, channels and e
      - Carried by the real-number model and its logic bench.
      - Not built (signoff/pending).
 
+
+4 Fourth round: the drawn core as landed
+----------------------------------------
+
+The fourth round ran the landed slice on its extracted core with the lock bench at slow and read its waveforms. This landing repairs the interface between the detector and the logic (R35, R36, R41, R42); R37 to R40 and R43 to R45 are carried by the later work on power, mismatch, the model and the loop. Figures are from `signoff sim` on the extracted core, run on 2026-12-23 between 23:05 and 23:59 UTC on the sources of this landing, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and whether it exists
+   * - R35
+     - critical
+     - At slow the logic registered decision and slow on the falling edge of clki, before the detector had set slow, so each trim step paired a decision with the flag of the one before; the loop froze 22.7 mV from the null with 48 errors at the 20 mV eye.
+     - rtl/duras_cal.sv captures both on the next rising edge of clki, a full period after the decision (commit 49cbb03). The detector's slave now opens and closes with clki through a local buffer instead of with sample, so slow is set soon after clki falls even at code 63 (failures 10.10).
+     - lock at slow: 0 errors in bits 200 to 299 at the 20 mV eye, lock at bit 66 and 1.39 mV at freeze (errors_20mv and offset_at_freeze, met; they were 48 errors and 22.7 mV). At tt and fast, on the same core with sample_p still 1.4 um, 0 errors and 1.09 and 2.11 mV at freeze. Capture rows of the project's own, the settling of slow at code 63 before the capture edge and the first change of bit or slow after it: setup 668, 203 and 782 ps and hold 370, 587 and 282 ps at tt, slow and fast (capture_setup and capture_hold), all at least 150 ps. At the crossings (the capture runs of make crossings, run alone, finished at 23:33 UTC): slow_hot gives 96 ps of setup, short of 150 (listed), the others 246 ps or more.
+   * - R36
+     - critical
+     - The dynamic flip-flop after the detector set a 0 slowly and could hang between the rails or change twice in a cycle.
+     - A static sampler of three latches (catch latch on busy, flag latch, slave), landed in commit 513f7bb, whose slow output is a logic level at every capture edge in the runs. A decision ending at the sample instant can still leave the catch latch between the rails past the fall of clki at tt, and then slow crosses half the supply twice in that cycle; three repairs were tried and none kept (failures 10.11).
+     - The sampler bench (benches/sampler.sp, duras_detector's configuration) sweeps the decision across the sample instant in 0.5 ps steps: sampler_margin 614 ps at tt and 829 ps at fast, sampler_double_changes 0 at fast and 1 at tt (listed). At slow the flag's history moves the boundary by more than the sweep reaches, so the bench gives no figure there (listed, failures 10.9). detector_step and detector_monotonic are met at every corner on the extracted detector (0.135, 0.135 and 0.188 of the band; 2.55, 1.69 and 3.06 ps at tt, fast and slow).
+   * - R41
+     - critical
+     - Moving the capture to the rising edge leaves the loop registers half a period.
+     - Next states for each captured pair over the full period, selected by the pair (commit 49cbb03; Calibration logic timing, section 1).
+     - `make timing` with the measured window: the half-period path keeps 39 ps at the slow Liberty, but the capture of slow itself fails by 356 ps at slow and 10 ps at fast, because slow drives 28 register inputs from one sg13g2_buf_1 and arrives at 1.80 ns (listed). The kit's OpenROAD flow is not built.
+   * - R42
+     - major
+     - The residual bench read slow 0.85 of a period after its edge, not where the logic reads it.
+     - The residual bench reads bit and slow at the logic's capture edge (commit 970e36b). One valid window per corner from the capture runs: slow and bit settle by 1333, 1796 and 1218 ps after their decision's clki edge at the logic, and change no sooner than 370, 587 and 282 ps after the capture edge, at tt, slow and fast. flow/duras_cal.sdc takes 1.80 and 0.28 ns, and the self-checking logic test drives X on decision and slow before 1800 ps after their edge and from 280 ps after the capture edge.
+     - residual at slow on the extracted core: 1.39 mV, with the decision balance 1.94 mV from the null (offset_after, 23.6 mV before) and no read between the rails. The logic test (tests/test_calibration_logic.py) with the window.

@@ -188,7 +188,7 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 10.2 On the extracted strip the amplifier decided about 100 ps after sample rose. Its inner nodes and outputs carried 9 to 13 fF of wiring, the rising edge of sample lifted them by 0.15 to 0.45 V, and busy falling on the track beside reset_b pulled that output down. Its sample instant lay some 120 ps later than the old flip-flop's, which put the data band below code 0 at tt, and its precharged nodes added about 40 uW. The sampler became three static latches instead: a catch latch on busy, a flag latch and the slave. The catch latch loads busy with 1.5 um of gate, as the old flip-flop did.
 
-10.3 The sampler's 19 devices a row did not fit left of the sensing stage. The PMOS row is packed against its neighbours, the series nodes of each stack are joined by a short bar instead of a track, two nets that never meet share a level, and both strips run on by 12 um past the last driver, so the sensing stage and its tracks keep their shape.
+10.3 The sampler's 19 devices a row did not fit left of the sensing stage. The PMOS row is packed against its neighbours, the series nodes of each stack are joined by a short bar instead of a track, two nets that never meet share a level, and both strips run on past the last driver (12 um then, 17 um since the slave's clock buffer of 10.10), so the sensing stage and its tracks keep their shape.
 
 10.4 With the heavier strip the two-stage sample buffer took 170 ps from clock to sample, and its delay moved the data band by about a code per 3 ps. The rising path (sample_b_n and sample_p) is sized so that the catch latch closes about 100 ps after the clock edge at tt, near where the old flip-flop sampled.
 
@@ -201,3 +201,12 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 10.8 At slow the catch latch needs busy to have fallen some 200 ps before sample rises, and a decision near that instant leaves it between the rails for hundreds of picoseconds, because its keeper is weak. The stored flag then tips it, so the threshold depends on the last flag. The flag latch's wide inputs now hang on a copy of caught, which narrowed the effect, but it is not removed: a fixed overdrive at code 32 reads as slow after a slow flag and as not slow after a clear one over some 10 to 20 ps of decision time. A strong keeper settled the latch quickly but lengthened its setup to about 320 ps at slow and moved the data band to codes 44 to 61 at tt and fast, so it was undone.
 
 10.9 The sampler bench places its fine sweep from two coarse runs, the second 32 ps each side of the first estimate in 4 ps steps. At slow the history dependence of 10.8 moves the boundary between runs by more than the fine sweep's reach, and the bench reports that slow did not change both ways.
+
+10.10 With the slave opened by the fall of sample, at slow and code 63 it opened only after the ramp had recharged, some 450 ps after clki fell, and the capture run on the extracted core gave 120 ps from the settling of slow to the capture edge, against the 150 ps of the project's row. The slave now opens and closes with clki itself, through a local two-stage buffer that keeps its load on clki small, and the capture run at slow on the extracted core gave 310 ps (203 ps since 10.13). The flag latch still closes as sample falls, and the slave closes as clki rises, before sample rises and the flag latch opens again.
+
+10.11 With the slave open from the fall of clki while the flag latch stays open until sample falls, slow follows the catch latch through both. On the extracted detector at tt the catch latch, after a decision that ended at the sample instant, hovered near 0.55 V for some 600 ps: its keeper is 0.15 um and caught and caught_b carry 6.7 and 8.9 fF of wiring. caught_copy started above the flag latch's threshold and then fell through it as the catch latch resolved, so slow rose towards the rail and fell again, crossing half the supply twice in one cycle (84.35 and 84.41 ns in the sampler run at tt, margin 569 ps). Three repairs were tried and none kept. A hold of 0.6 or 1.2 um stacks, switched on two and three stages after sample rises, settled the latch well before clki fell and gave no double change at tt (741 ps of margin in a copy of the extracted netlist with the devices added), but it lengthened the catch latch's setup by 13 to 28 ps in that copy, whatever its enable delay or stack order, and by more than 30 ps once drawn, because it added some 3 fF of wiring to each of caught and caught_b: busy falling 183 ps before sample still read as slow, and the detector bench found no flag change at code 32 at tt and fast and the data band outside the code range at slow. A flag latch closed by the fall of clki instead of sample would pass slow only the flag latch's own regeneration, but at slow and code 32 sample rises only about 200 ps before clki falls, so the flag latch no longer set. The sampler is left as in 10.10 and the double change at tt is listed.
+
+10.12 The sampler bench places its fine sweep from the coarse estimate, and the boundary it finds moves with the flag before it (10.8). The sweep now runs 16.5 ps each side of the estimate in steps of 0.5 ps a cycle, which leaves room for that move within the 10 ps that the bench asks on each side of the boundary.
+
+
+10.13 With the three-latch sampler the data band lay at delay codes 34.5 to 46.5 at tt and 38.5 to 50.5 at fast on the extracted detector, and at fast the detector bench's threshold check at code 32 found no flag change, so detector_step and detector_monotonic gave no figure there. sample_p is 1.0 um instead of 1.4 um, which delays the sample instant by about 25 ps at tt and puts the band at 30.5 to 40.5 (tt), 32.5 to 44.5 (fast) and 30.5 to 38.5 (slow). It costs the capture at slow and code 63 some 107 ps (310 to 203 ps), because there slow is set by the flag latch as sample rises, and leaves 96 ps at the crossing slow_hot, which is listed.

@@ -26,7 +26,7 @@ A comparison of this logic with the falling-edge logic of commit 6c4ce94, fed th
 2 Run
 -----
 
-The figures below come from `make timing` on commit 49cbb03, run on 2026-12-23 at 15:53 UTC. It synthesises rtl/duras_cal.sv with Yosys 0.69 (read_slang, flow/synth.tcl) to sg13g2_stdcell, mapped at sg13g2_stdcell_slow_1p08V_125C, and times the netlist with OpenSTA 3.1.0 (flow/timing.tcl) at sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C with flow/duras_cal.sdc, an ideal clock and `set_timing_derate -early 0.95 -late 1.05`. The reports are written to build/timing and are not kept.
+The figures below come from `make timing` run on 2026-12-23 at 23:53 UTC on the sources of the landing that moved the detector's slave onto clki, with the measured capture window in flow/duras_cal.sdc; the logic itself is that of commit 49cbb03. It synthesises rtl/duras_cal.sv with Yosys 0.69 (read_slang, flow/synth.tcl) to sg13g2_stdcell, mapped at sg13g2_stdcell_slow_1p08V_125C, and times the netlist with OpenSTA 3.1.0 (flow/timing.tcl) at sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C with flow/duras_cal.sdc, an ideal clock and `set_timing_derate -early 0.95 -late 1.05`. The reports are written to build/timing and are not kept. The first run, on commit 49cbb03 at 15:53 UTC with placeholder input delays of 1.4 and 0.15 ns, met every check, with 44 ps of setup on the capture of slow at slow.
 
 3 Netlist
 ---------
@@ -41,35 +41,34 @@ flow/duras_cal.sdc sets the constraints in the table. All delays are in ns.
 ============================ ========= ========= ============== ==========================================
 Pins                         Max       Min       Reference      Basis
 ============================ ========= ========= ============== ==========================================
-decision, slow               1.4       0.15      rising edge    placeholders for the capture rows
+decision, slow               1.80      0.28      rising edge    the capture window, extracted core
 freeze                       0.5       0         falling edge   a falling-edge register of the receiver
 rst_n release                0.5       0         rising edge    the slice benches release it at that edge
 outputs                      0.4       0         rising edge    left to drivers, DACs and preamplifier
 ============================ ========= ========= ============== ==========================================
+
+The window of decision and slow comes from the capture bench on the extracted core at every corner (`signoff sim signoff/duras.toml capture`), taken at clki's rising edge at the logic: the latest settling after the decision's own edge is 1.796 ns at slow (1.218 ns at fast), and the earliest change after the capture edge is 0.282 ns at fast (0.587 ns at slow). Each bound is the worst over the corners, rounded outward, and both Liberty corners use them.
 
 decision, slow and freeze are driven by sg13g2_buf_1 and every output drives one sg13g2_buf_1 input (2.1 fF), as in duras_top. rst_n and clk are ideal.
 
 5 Results
 ---------
 
-The run met every check at both corners. The table gives the worst slack of each check with its start and end point, named after the register net and the cell pin in the netlist.
+The run fails the setup check of the capture at both corners and meets every other check. The table gives the worst slack of each check with its start and end point, named after the register net and the cell pin in the netlist.
 
 =================== ========== ========== ========================================================
 Check               slow (ns)  fast (ns)  Worst path at slow
 =================== ========== ========== ========================================================
-Setup, all paths    0.024      0.390      fraction_bottom to near_rail (full period)
+Setup, all paths    -0.356     -0.010     slow to steady_q[3] (capture of the input)
 Hold                0.373      0.159      ones_window[33] to ones_window[34]
-Half period         0.039      0.601      step_slow_q[8] to trim_copy[4] (net magnitude[4])
-Capture of inputs   0.044      0.390      slow to steady_q[3]
-freeze              0.284      0.992      freeze to lock_copy[8]
-Outputs             0.156      0.402      servo[4] to delay_code[3]
+Half period         0.039      0.601      step_slow_q[8] to magnitude[4]
 Recovery of rst_n   0.301      0.422      rst_n to lock_copy[8]
 Removal of rst_n    0.162      0.063      rst_n to slow_q[3]
 =================== ========== ========== ========================================================
 
-At fast the worst setup path is the capture of slow. The setup margin at slow is 24 ps on the full period and 44 ps on the capture, so the capture tolerates bit and slow settling up to about 1.44 ns after their edge at slow with this synthesis.
+At slow, slow arrives at 1.80 ns and drives 28 register inputs (59 fF) from one sg13g2_buf_1, which takes 0.237 ns with a 0.307 ns slew, and the flip-flop's setup time at that slew is 0.319 ns, so the data is required at 1.681 ns. The analog side leaves 203 ps between slow's settling at code 63 and the capture edge at slow (the capture row, met), but the logic's input path needs about 0.55 ns of it. The capture register needs one flip-flop per input behind a strong input buffer, or a capture clock delayed within the 282 ps of hold, before the flow can close; this is listed in signoff/pending.
 
 6 Not covered
 -------------
 
-The run has no clock tree, so clk and the inverted clock of the falling-edge registers arrive ideally, and no buffer tree on rst_n, which drives 312 reset pins. It has no wires and no placement, only pin loads. It does not cover the analog side: the settling of bit and slow before the capture edge, which the capture rows are to measure, and the settling of the trim current after a code change, which at slow takes longer than the 0.4 ns left to the outputs. The typical Liberty was not run. The constraints for freeze and rst_n are assumptions about logic that is not designed yet.
+The run has no clock tree, so clk and the inverted clock of the falling-edge registers arrive ideally, and no buffer tree on rst_n, which drives 312 reset pins. It has no wires and no placement, only pin loads. It does not cover the analog side, apart from the capture window taken from the capture rows: the settling of the trim current after a code change, which at slow takes longer than the 0.4 ns left to the outputs. The typical Liberty was not run. The constraints for freeze and rst_n are assumptions about logic that is not designed yet.

@@ -12,11 +12,13 @@ create_clock -name clk -period 2.0 -waveform {0.0 1.0} [get_ports clk]
 # ----------------------------------------------------------------------------
 # Decision and flag
 # ----------------------------------------------------------------------------
-# Placeholders for the measured capture rows, in ns after the rising edge:
-# the latest settling of bit and slow after their decision's edge, and their
-# earliest change after the capture edge.
-set capture_latest   1.4
-set capture_earliest 0.15
+# The valid window of bit and slow from the capture runs on the extracted
+# core (signoff sim signoff/duras.toml capture, every corner), in ns after
+# the rising edge of clki at the logic: the latest settling after their
+# decision's own edge (1.796 ns at slow, the worst corner) and the earliest
+# change after the capture edge (0.282 ns at fast), each rounded outward.
+set capture_latest   1.80
+set capture_earliest 0.28
 
 set_input_delay -clock clk -max $capture_latest   [get_ports {decision slow}]
 set_input_delay -clock clk -min $capture_earliest [get_ports {decision slow}]

@@ -40,7 +40,7 @@ set mos_sizes {
     clock_n           nmos  clock           ramp          vss             0.8    0.13   1
     sample_b_p        pmos  sample_b        clock         vdda            4.8    0.13   4
     sample_b_n        nmos  sample_b        clock         vss             0.6    0.13   1
-    sample_p          pmos  sample          sample_b      vdda            1.4    0.13   2
+    sample_p          pmos  sample          sample_b      vdda            1.0    0.13   2
     sample_n          nmos  sample          sample_b      vss             2.4    0.13   2
     sample_late_b_p   pmos  sample_late_b   sample        vdda            2.4    0.13   2
     sample_late_b_n   nmos  sample_late_b   sample        vss             1.2    0.13   1
@@ -67,15 +67,19 @@ set mos_sizes {
     flag_keep_n       nmos  flag_b          sample_late_b flag_keep_down  0.3    0.13   1
     flag_keep_down_n  nmos  flag_keep_down  flag          vss             0.3    0.13   1
     pass_up_p         pmos  pass_up         flag          vdda            2.4    0.13   2
-    pass_p            pmos  held_b          sample        pass_up         2.4    0.13   2
-    pass_n            nmos  held_b          sample_b      pass_down       1.2    0.13   1
+    pass_p            pmos  held_b          clki_d        pass_up         2.4    0.13   2
+    pass_n            nmos  held_b          clki_b        pass_down       1.2    0.13   1
     pass_down_n       nmos  pass_down       flag          vss             1.2    0.13   1
     keep_up_p         pmos  keep_up         slow          vdda            0.3    0.13   1
-    keep_p            pmos  held_b          sample_b      keep_up         0.3    0.13   1
-    keep_n            nmos  held_b          sample        keep_down       0.3    0.13   1
+    keep_p            pmos  held_b          clki_b        keep_up         0.3    0.13   1
+    keep_n            nmos  held_b          clki_d        keep_down       0.3    0.13   1
     keep_down_n       nmos  keep_down       slow          vss             0.3    0.13   1
     slow_p            pmos  slow            held_b        vdda            2      0.13   2
     slow_n            nmos  slow            held_b        vss             1      0.13   1
+    clki_b_p          pmos  clki_b          clki          vdda            0.6    0.13   1
+    clki_b_n          nmos  clki_b          clki          vss             0.3    0.13   1
+    clki_d_p          pmos  clki_d          clki_b        vdda            1.2    0.13   1
+    clki_d_n          nmos  clki_d          clki_b        vss             0.6    0.13   1
 }
 
 # Select and tie inverters are 0.15 um per load unit, in fingers of at
@@ -137,11 +141,11 @@ foreach bit {0 1 2 3 4 5} {
 }
 set driver_nmos {ramp_n clock_n sample_b_n}
 
-# sampler left of the sensing stage: the last sample buffer, slave, flag
-# latch, the later complement, catch latch with its copy and the busy
-# inverter
+# sampler left of the sensing stage: the slave's clock buffer, the last
+# sample buffer, slave, flag latch, the later complement, catch latch with
+# its copy and the busy inverter
 set sampler_pmos {
-    sample_p
+    clki_b_p clki_d_p sample_p
     keep_up_p keep_p pass_up_p pass_p slow_p
     flag_keep_up_p flag_keep_p flag_in_up_p flag_in_p flag_p
     sample_late_b_p
@@ -149,7 +153,7 @@ set sampler_pmos {
     busy_p
 }
 set sampler_nmos {
-    sample_n
+    clki_b_n clki_d_n sample_n
     keep_down_n keep_n pass_down_n pass_n slow_n
     flag_keep_down_n flag_keep_n flag_in_down_n flag_in_n flag_n
     sample_late_b_n
@@ -173,7 +177,9 @@ set track_width      0.3
 set pad              0.4
 set column_gap       0.55
 set link_margin      3.2
-set strip_extension  12.0
+# the sampler's strips leave room for four links: vss, vdda, sample_b and clki
+set sampler_margin   4.0
+set strip_extension  17.0
 
 # ============================================================================
 # Drawing helpers
@@ -756,7 +762,8 @@ set sampler_left [expr {$gap + 1.6}]
 set vss_x        [expr {$sampler_left + 0.6}]
 set vdda_x       [expr {$sampler_left + 1.4}]
 set sample_b_x   [expr {$sampler_left + 2.2}]
-lappend pmos_row [list skip [expr {$sampler_left + $link_margin}]]
+set clki_x       [expr {$sampler_left + 3.0}]
+lappend pmos_row [list skip [expr {$sampler_left + $sampler_margin}]]
 foreach name $driver_pmos {
     lappend pmos_row [list $name 0]
 }
@@ -773,7 +780,7 @@ foreach {plate bit units} $columns start $starts {
         lappend nmos_row [list skip [expr {$start + 0.1}]] [list select${bit}_n 0] [list tie${bit}_n 0]
     }
 }
-lappend nmos_row [list skip [expr {$sampler_left + $link_margin}]]
+lappend nmos_row [list skip [expr {$sampler_left + $sampler_margin}]]
 foreach name $driver_nmos {
     lappend nmos_row [list $name 0]
 }
@@ -784,7 +791,7 @@ set driver_order {ramp_tail sample_b clki ramp clock sample}
 foreach bit {0 1 2 3 4 5} {
     lappend driver_order dly$bit select$bit tie$bit
 }
-set extra [list ramp $ramp_x sample_b $sample_b_x]
+set extra [list ramp $ramp_x sample_b $sample_b_x clki $clki_x]
 set driver [build_strip $left 0 $pmos_row $nmos_row $driver_order $sizes $extra]
 set driver_tracks [dict get $driver tracks]
 set driver_vss    [dict get $driver vss]
@@ -865,7 +872,7 @@ set port_x      [expr {[dict get $driver right] - 0.3}]
 set sense_right [expr {$port_x - 0.6}]
 set sense_left  [expr {$sense_right - 4 * $sense_pitch}]
 foreach row {pmos nmos} {
-    set entries [list [list skip [expr {$sampler_left + $link_margin}]]]
+    set entries [list [list skip [expr {$sampler_left + $sampler_margin}]]]
     foreach name [set sampler_$row] {
         lappend entries [list $name 0 "" 1]
     }
@@ -878,15 +885,18 @@ foreach row {pmos nmos} {
 }
 
 # slow stays alone on the lowest level, which the core's route continues to
-# the block's edge. sample_b ends at the slave and caught stays inside the
-# catch latch, so the two share a level.
+# the block's edge. sample_b, clki, clki_b and clki_d end at the slave,
+# and caught, caught_b, caught_copy and busy start past the flag latch's
+# first devices, so each of the first shares a level with one of the
+# others and the channel keeps its height.
 set sampler_order {
-    slow sample flag caught_b held_b {sample_b caught} caught_copy flag_b sample_late_b busy
-    stack1 latp done latn stack2
+    slow sample flag {clki_b caught_b} held_b {sample_b caught} {clki_d caught_copy} flag_b
+    sample_late_b {clki busy} stack1 latp done latn stack2
 }
 set sampler_bottom [expr {$driver_vdda + 1.4}]
 set sampler [build_strip $sampler_left $sampler_bottom $pmos_row $nmos_row $sampler_order $sizes \
-    [list latp $port_x latn $port_x latp $sense_left latn $sense_left sample_b $sample_b_x]]
+    [list latp $port_x latn $port_x latp $sense_left latn $sense_left sample_b $sample_b_x \
+        clki $clki_x]]
 set sampler_tracks [dict get $sampler tracks]
 join_stubs [dict get $sampler loose]
 
@@ -903,6 +913,10 @@ via 3 $sample_b_x [dict get $driver_tracks sample_b]
 via 3 $sample_b_x [dict get $sampler_tracks sample_b]
 vwire metal4 $sample_b_x [expr {[dict get $driver_tracks sample_b] - 0.15}] \
     [expr {[dict get $sampler_tracks sample_b] + 0.15}] 0.3
+via 3 $clki_x [dict get $driver_tracks clki]
+via 3 $clki_x [dict get $sampler_tracks clki]
+vwire metal4 $clki_x [expr {[dict get $driver_tracks clki] - 0.15}] \
+    [expr {[dict get $sampler_tracks clki] + 0.15}] 0.3
 foreach net {vss vdda} {
     set x [set ${net}_x]
     stack $x [dict get $driver $net] 1 4

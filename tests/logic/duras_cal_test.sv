@@ -12,9 +12,11 @@ module duras_cal_test;
     localparam int  SERVO_MAX      = (64 << SERVO_FRACTION) - 1;
     localparam real TRIM_STEP_MV   = 1.22;
 
-    // Window of valid bit and slow, to be replaced by the measured capture rows
-    localparam int  WINDOW_OPEN    = 1400;  // ps after the rising edge that starts the decision
-    localparam int  WINDOW_CLOSE   = 150;   // ps after the next rising edge, the capture edge
+    // Window of valid bit and slow from the capture runs on the extracted
+    // core at every corner: the latest settling (1796 ps at slow) and the
+    // earliest change after the capture edge (282 ps at fast), rounded inward
+    localparam int  WINDOW_OPEN    = 1800;  // ps after the rising edge that starts the decision
+    localparam int  WINDOW_CLOSE   = 280;   // ps after the next rising edge, the capture edge
 
     // ------------------------------------------------------------------------
     // Device under test
