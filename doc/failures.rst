@@ -150,7 +150,7 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.18 In the extracted core done coupled 0.55 fF more to latp than to latn, because the sensing PMOS reach latp across the done track and latn from above it. The detector's busy edge then differed by 2.7 ps between the polarities with the offset removed, a gap of about 1 mV, and residual_mismatch reached 3.5 mV in sample 2. The done track now lies 0.065 um nearer latn, and the core's latp track runs 3.5 um further to match the loads again, which leaves 0.03 ps and 0.11 mV at tt. These figures come from scratch runs, not kept in the project, that even one coupling at a time in a copy of the extracted netlist and read the busy edges with the functions of duras/contribution.py.
 
-7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed.
+7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed. Closed: the fourth review round read the waveforms of that lock run and found slow settling 1153 to 1833 ps after the rising clock edge, after the falling edge of clki at about 1.1 ns, so each trim step paired a decision with the flag of the decision before, which on PRBS7 carries no sign. The logic now captures bit and slow on the next rising edge of clki (commit 49cbb03) and the detector's slave follows clki (10.10), and in the CI run of commit 75902bb the loop locks at slow with 0 errors at the 20 mV eye and 1.39 mV at freeze.
 
 9 Capture edge and logic timing
 -------------------------------

@@ -20,35 +20,39 @@ The analog top is duras_slice, which holds the bias, the trim DACs and the drawn
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit d3dc601 on 2026-12-23 at 05:44 UTC. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 75902bb on 2026-12-23, started at 23:55 UTC. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| residual (mV) | at most 3 | 1.38 | 1.59 | 1.32 | extracted core |
-| residual_mismatch, eight samples at tt (mV) | at most 3 | 1.44, 2.70, 1.08, 1.75, 1.93, 1.64, 2.55, 3.65 (not met in sample 8) | - | - | extracted core |
-| offset_before and offset_after, 20 mV injected (mV) | reported | 20.72 and 1.38 | 20.44 and 23.56 | 20.58 and 1.19 | extracted core |
-| lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 68 | 66 | 68 | extracted core |
+| residual (mV) | at most 3 | 1.32 | 1.39 | 1.38 | extracted core |
+| residual_mismatch, eight samples at tt (mV) | at most 3 | 2.74, 2.18, 1.89, 1.68, 3.05, 1.83, 1.23, 2.14 (not met in sample 5) | - | - | extracted core |
+| offset_before and offset_after, 20 mV injected (mV) | reported | 20.59 and 1.31 | 20.73 and 1.94 | 20.45 and 1.06 | extracted core |
+| lock_time, 20 mV injected, 60 mV eye (bit periods) | at most 128 | 68 | 66 | 66 | extracted core |
 | function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 | extracted core |
-| errors_20mv, errors over bits 200 to 299 | 0 | 0 | 48, not met | 0 | extracted core |
-| offset_at_freeze, the project's own row (mV) | at most 3 | 1.09 | 22.68, not met | 0.92 | extracted core |
-| clk_to_output at 5 mV (ps) | at most 800 | 450 | 789 | 344 | extracted core |
-| power (uW) | at most 600 | 732, not met | 598, printed | 928, printed | extracted core |
-| power_stretch (uW) | at most 350, stretch | 732, not met | - | - | extracted core |
-| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 48, not met | 48, no lock, printed | 0, printed | extracted core |
+| errors_20mv, errors over bits 200 to 299 | 0 | 0 | 0 | 0 | extracted core |
+| offset_at_freeze, the project's own row (mV) | at most 3 | 1.09 | 1.39 | 0.92 | extracted core |
+| capture_setup, settling of slow at code 63 before the capture edge, the project's own row (ps) | at least 150 | 668 | 203 | 782 | extracted core |
+| capture_hold, capture edge to the first change of bit or slow, the project's own row (ps) | at least 150 | 370 | 587 | 282 | extracted core |
+| clk_to_output at 5 mV (ps) | at most 800 | 452 | 790 | 346 | extracted core |
+| power (uW) | at most 600 | 797, not met | 658, printed | 1006, printed | extracted core |
+| power_stretch (uW) | at most 350, stretch | 797, not met | - | - | extracted core |
+| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 0 | 46, no lock, printed | 0, printed | extracted core |
 | trim_step (mV) | 1.0 to 1.5 | 1.28 | 1.35 | 1.21 | extracted core |
 | trim_range (mV) | at least 63 | 80.7 | 85.1 | 76.3 | extracted core |
 | bias_startup (ns) | at most 1000 | 81 | 89 | 72 | extracted core |
 | channel_level_gap at 500 Mb/s and 1 Gb/s, the project's own rows (mV) | at most 2 | 0.82 and 0.84 | 0.82 and 0.84 | 0.82 and 0.84 | schematic preamplifier load |
-| core_clk_to_output, the core's own row (ps) | at most 800 | 450 | 789 | 344 | extracted core |
+| core_clk_to_output, the core's own row (ps) | at most 800 | 452 | 790 | 346 | extracted core |
 | preamp_gain, the preamplifier's own row | at least 1.0 | 1.16 | 1.24 | 1.07 | extracted preamplifier |
-| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.048 | 0.024 | 0.034 | extracted latch |
+| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.024 | 0.027 | 0.033 | extracted latch |
 | latch_hysteresis (mV) | at most 1 | 0.05 | 0.19 | 0.05 | extracted latch |
 | latch_dip_margin, loser's dip over the SR latch's switching point (mV) | at least 20 | 48 | 29 | 89 | extracted latch |
 | srlatch_delay, outputs split by half the supply to bit (ps) | at most 160 | 71 | 135 | 44 | extracted SR latch |
-| detector_step, largest step over the delay between the far and near flag edges | at most 0.25 | 0.11 | 0.11 | 0.13 | extracted detector |
-| detector_monotonic, smallest step (ps) | at least 0 | 2.5 | 2.8 | 1.6 | extracted detector |
+| detector_step, largest step over the delay between the far and near flag edges | at most 0.25 | 0.13 | 0.19 | 0.13 | extracted detector |
+| detector_monotonic, smallest step (ps) | at least 0 | 2.6 | 3.1 | 1.7 | extracted detector |
+| sampler_margin, latest settling of slow before the capture edge, decision at the sample instant, the detector's own row (ps) | at least 150 | 614 | no figure, listed | 829 | extracted detector |
+| sampler_double_changes, cycles in which slow crosses half the supply twice, the detector's own row | 0 | 1, not met | no figure, listed | 0 | extracted detector |
 
-Three rows of the specification (power at tt, errors_20mv at slow and residual_mismatch in sample 8) and the project's offset_at_freeze at slow are not met on the extracted core, and are listed in signoff/pending with their reasons. The slice takes 732 uW at tt, where the schematic core took 541 uW, mostly through the drawn latch's clock wiring and the detector's ramp. At slow the loop stays near trim code +2 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks there; the detector's flags appear to be read a cycle late at slow, which is not confirmed. The residual row still passes at slow, because it measures the gap between the two balances at the frozen code and not the distance from the null, which offset_after gives (23.6 mV). The 1 Gb/s stretch run misses at tt and never locks at slow for the same reason.
+Two rows of the specification (power at tt and residual_mismatch in sample 5) and the detector's sampler rows are not met, and are listed in signoff/pending with their reasons. The logic now captures bit and slow on the rising edge of clki a full period after their decision, and the detector's slave follows clki, so the loop locks at slow on the extracted core with 0 errors and 1.39 mV at freeze, where it froze 22.7 mV from the null before. Bit and slow are valid at the logic from 1333, 1796 and 1218 ps after their decision's clki edge to 370, 587 and 282 ps after the capture edge, at tt, slow and fast; flow/duras_cal.sdc and the logic test take that window, and the static timing of the logic against it fails on the capture of slow (Calibration logic timing, section 5; listed). At the crossing slow_hot the capture leaves 96 ps of setup (Crossings, section 3; listed). The slice takes 797 uW at tt, 65 uW more than in the CI run of commit d3dc601, after the detector's flip-flop became the three-latch sampler and its wiring grew from 418 to 461 fF; how that splits by block is not measured yet. In the sampler sweep at tt, one decision ending at the sample instant left the catch latch between the rails past the fall of clki and slow changed twice (Design failures, 10.11), and at slow the sweep gives no figure because the boundary moves with the last flag.
 
 The table gives the drawn cells' sizes and extracted wiring capacitance from the same run.
 
@@ -57,8 +61,8 @@ The table gives the drawn cells' sizes and extracted wiring capacitance from the
 | duras_preamp | 6385 | 354 |
 | duras_latch | 439 | 96 |
 | duras_srlatch | 124 | 18 |
-| duras_detector | 7285 | 418 |
-| duras_core | 26258 | 974 |
+| duras_detector | 8174 | 461 |
+| duras_core | 28320 | 1026 |
 
 ## 3 Use
 
@@ -85,7 +89,8 @@ The table below names the parts of the project.
 | layout/ | Magic Tcl scripts of the drawn blocks and the core, the EXTBlock step for the rppd resistors, and the picture script |
 | benches/ | ngspice decks of the block and slice benches, the bench channel, the fixtures, and the crossings configuration |
 | rtl/ | Calibration logic duras_cal and its d_cosim wrapper |
-| duras/ | Stimuli and measurements: PRBS, data records, waveform decoder, channel levels, balance searches, the lock command bench, the mismatch contribution study |
+| flow/ | Yosys synthesis and OpenSTA timing scripts of the logic and its SDC, run by `make timing` |
+| duras/ | Stimuli and measurements: PRBS, data records, waveform decoder, channel levels, balance searches, the lock command bench, the capture margins, the mismatch contribution study |
 | tests/ | pytest cases, the logic testbench (tests/logic/) and the planted faults (tests/faults/) |
 | signoff/ | The slice's configuration, one configuration for each drawn block and for the core, the locked limits, the corners of the drawn blocks and the pending list |
-| doc/ | Design review, design failures, mismatch contributions, crossings, CI time record and layout pictures |
+| doc/ | Design review, design failures, mismatch contributions, crossings, logic timing, CI time record and layout pictures |
