@@ -102,7 +102,7 @@ Rdrive3 code_low  dly3 2k
 Rdrive4 code_low  dly4 2k
 Rdrive5 code_high dly5 2k
 
-.save v(vdda) v(vddd) v(clki_next) v(slow) v(level) v(xdet.busy) v(xdet.sample_b) v(xdet.clki_b) v(xdet.clki_d) v(xdet.sample) v(xdet.flag)
+.save v(vdda) v(vddd) v(clki_next) v(slow) v(level) v(xdet.busy) v(xdet.clki_b) v(xdet.clki_d) v(xdet.sample) v(xdet.flag)
 
 *-----------------------------------------------------------------------------
 * Runs and figures

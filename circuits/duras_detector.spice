@@ -195,8 +195,9 @@ Xclki_d_n          clki_d          clki_b        vss             vss  sg13_lv_nm
 * ends at that instant leaves it between the rails, and its weak keeper
 * settles it slowly: on the extracted detector at tt it hovered for some
 * 600 ps, past the fall of clki, and at slow sample rises only about
-* 200 ps before clki falls at code 32. A stronger keeper or a hold after
-* it lengthened the setup beyond the code range (failures 10.11).
+* 200 ps before clki falls at code 32. A stronger keeper lengthened the
+* setup and moved the data band up the code range (failures 10.8), and a
+* hold after it moved the band out of the range (failures 10.11).
 Xcatch_up_p        catch_up        sample        vdda            vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ the decided edge rises through this stack
 Xcatch_p           caught_b        busy          catch_up        vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xcatch_n           caught_b        sample_late_b catch_down      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -215,7 +215,7 @@ The third round ran the landed slice with other data, injections, channels and e
 4 Fourth round: the drawn core as landed
 ----------------------------------------
 
-The fourth round ran the landed slice on its extracted core with the lock bench at slow and read its waveforms. This landing repairs the interface between the detector and the logic (R35, R36, R41, R42); R37 to R40 and R43 to R45 are carried by the later work on power, mismatch, the model and the loop. Figures are from `signoff sim` on the extracted core, run on 2026-12-23 between 23:05 and 23:59 UTC on the sources of this landing, unless another run is named.
+The fourth round ran the landed slice on its extracted core with the lock bench at slow and read its waveforms. This landing repairs the interface between the detector and the logic (R35, R36, R41, R42); R37 to R40 and R43 to R45 are carried by the later work on power, mismatch, the model and the loop. Figures are from the CI run of commit 75902bb (started at 23:55 UTC on 2026-12-23) on the extracted core, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The fourth round ran the landed slice on its extracted core with the lock bench 
      - critical
      - At slow the logic registered decision and slow on the falling edge of clki, before the detector had set slow, so each trim step paired a decision with the flag of the one before; the loop froze 22.7 mV from the null with 48 errors at the 20 mV eye.
      - rtl/duras_cal.sv captures both on the next rising edge of clki, a full period after the decision (commit 49cbb03). The detector's slave now opens and closes with clki through a local buffer instead of with sample, so slow is set soon after clki falls even at code 63 (failures 10.10).
-     - lock at slow: 0 errors in bits 200 to 299 at the 20 mV eye, lock at bit 66 and 1.39 mV at freeze (errors_20mv and offset_at_freeze, met; they were 48 errors and 22.7 mV). At tt and fast, on the same core with sample_p still 1.4 um, 0 errors and 1.09 and 2.11 mV at freeze. Capture rows of the project's own, the settling of slow at code 63 before the capture edge and the first change of bit or slow after it: setup 668, 203 and 782 ps and hold 370, 587 and 282 ps at tt, slow and fast (capture_setup and capture_hold), all at least 150 ps. At the crossings (the capture runs of make crossings, run alone, finished at 23:33 UTC): slow_hot gives 96 ps of setup, short of 150 (listed), the others 246 ps or more.
+     - lock at slow: 0 errors in bits 200 to 299 at the 20 mV eye, lock at bit 66 and 1.39 mV at freeze (errors_20mv and offset_at_freeze, met; they were 48 errors and 22.7 mV). At tt and fast 0 errors and 1.09 and 0.92 mV at freeze. Capture rows of the project's own, the settling of slow at code 63 before the capture edge and the first change of bit or slow after it: setup 668, 203 and 782 ps and hold 370, 587 and 282 ps at tt, slow and fast (capture_setup and capture_hold), all at least 150 ps. At the crossings (the capture runs of make crossings on the same sources, run alone, finished at 23:33 UTC): slow_hot gives 96 ps of setup, short of 150 (listed), the others 246 ps or more.
    * - R36
      - critical
      - The dynamic flip-flop after the detector set a 0 slowly and could hang between the rails or change twice in a cycle.

@@ -202,11 +202,11 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 10.9 The sampler bench places its fine sweep from two coarse runs, the second 32 ps each side of the first estimate in 4 ps steps. At slow the history dependence of 10.8 moves the boundary between runs by more than the fine sweep's reach, and the bench reports that slow did not change both ways.
 
-10.10 With the slave opened by the fall of sample, at slow and code 63 it opened only after the ramp had recharged, some 450 ps after clki fell, and the capture run on the extracted core gave 120 ps from the settling of slow to the capture edge, against the 150 ps of the project's row. The slave now opens and closes with clki itself, through a local two-stage buffer that keeps its load on clki small, and the capture run at slow on the extracted core gave 310 ps (203 ps since 10.13). The flag latch still closes as sample falls, and the slave closes as clki rises, before sample rises and the flag latch opens again.
+10.10 With the slave opened by the fall of sample, at slow and code 63 it opened only after the ramp had recharged, some 450 ps after clki fell, and the capture run on the extracted core (a signoff sim run of those sources, not kept) gave 120 ps from the settling of slow to the capture edge, against the 150 ps of the project's row. The slave now opens and closes with clki itself, through a local two-stage buffer that keeps its load on clki small, and the capture run at slow on the extracted core gave 310 ps (a run not kept; 203 ps in the CI run of commit 75902bb, since 10.13). The flag latch still closes as sample falls, and the slave closes as clki rises, before sample rises and the flag latch opens again.
 
-10.11 With the slave open from the fall of clki while the flag latch stays open until sample falls, slow follows the catch latch through both. On the extracted detector at tt the catch latch, after a decision that ended at the sample instant, hovered near 0.55 V for some 600 ps: its keeper is 0.15 um and caught and caught_b carry 6.7 and 8.9 fF of wiring. caught_copy started above the flag latch's threshold and then fell through it as the catch latch resolved, so slow rose towards the rail and fell again, crossing half the supply twice in one cycle (84.35 and 84.41 ns in the sampler run at tt, margin 569 ps). Three repairs were tried and none kept. A hold of 0.6 or 1.2 um stacks, switched on two and three stages after sample rises, settled the latch well before clki fell and gave no double change at tt (741 ps of margin in a copy of the extracted netlist with the devices added), but it lengthened the catch latch's setup by 13 to 28 ps in that copy, whatever its enable delay or stack order, and by more than 30 ps once drawn, because it added some 3 fF of wiring to each of caught and caught_b: busy falling 183 ps before sample still read as slow, and the detector bench found no flag change at code 32 at tt and fast and the data band outside the code range at slow. A flag latch closed by the fall of clki instead of sample would pass slow only the flag latch's own regeneration, but at slow and code 32 sample rises only about 200 ps before clki falls, so the flag latch no longer set. The sampler is left as in 10.10 and the double change at tt is listed.
+10.11 With the slave open from the fall of clki while the flag latch stays open until sample falls, slow follows the catch latch through both. On the extracted detector at tt the catch latch, after a decision that ended at the sample instant, hovered near 0.55 V for some 600 ps: its keeper is 0.15 um and caught and caught_b carry 6.7 and 8.9 fF of wiring. caught_copy started above the flag latch's threshold and then fell through it as the catch latch resolved, so slow rose towards the rail and fell again, crossing half the supply twice in one cycle (84.35 and 84.41 ns in the sampler run at tt, margin 569 ps). Three repairs were tried and none kept. A hold of 0.6 or 1.2 um stacks, switched on two and three stages after sample rises, settled the latch well before clki fell and gave no double change at tt (741 ps of margin in a copy of the extracted netlist with the devices added, a scratch run not kept in the project), but it lengthened the catch latch's setup by 13 to 28 ps in such copies, whatever its enable delay or stack order, and by more than 30 ps once drawn, because it added some 3 fF of wiring to each of caught and caught_b: busy falling 183 ps before sample still read as slow, and the detector bench found no flag change at code 32 at tt and fast and the data band outside the code range at slow. A flag latch closed by the fall of clki instead of sample would pass slow only the flag latch's own regeneration, but at slow and code 32 sample rises only about 200 ps before clki falls, so the flag latch no longer set. The sampler is left as in 10.10 and the double change at tt is listed.
 
 10.12 The sampler bench places its fine sweep from the coarse estimate, and the boundary it finds moves with the flag before it (10.8). The sweep now runs 16.5 ps each side of the estimate in steps of 0.5 ps a cycle, which leaves room for that move within the 10 ps that the bench asks on each side of the boundary.
 
 
-10.13 With the three-latch sampler the data band lay at delay codes 34.5 to 46.5 at tt and 38.5 to 50.5 at fast on the extracted detector, and at fast the detector bench's threshold check at code 32 found no flag change, so detector_step and detector_monotonic gave no figure there. sample_p is 1.0 um instead of 1.4 um, which delays the sample instant by about 25 ps at tt and puts the band at 30.5 to 40.5 (tt), 32.5 to 44.5 (fast) and 30.5 to 38.5 (slow). It costs the capture at slow and code 63 some 107 ps (310 to 203 ps), because there slow is set by the flag latch as sample rises, and leaves 96 ps at the crossing slow_hot, which is listed.
+10.13 With the three-latch sampler the data band lay at delay codes 34.5 to 46.5 at tt and 38.5 to 50.5 at fast on the extracted detector (signoff sim runs of those sources, not kept), and at fast the detector bench's threshold check at code 32 found no flag change, so detector_step and detector_monotonic gave no figure there. sample_p is 1.0 um instead of 1.4 um, which delays the sample instant by about 25 ps at tt and puts the band at 30.5 to 40.5 (tt), 32.5 to 44.5 (fast) and 30.5 to 38.5 (slow) in the detector runs of the final sources, whose rows the CI run of commit 75902bb repeats. It costs the capture at slow and code 63 some 107 ps (310 to 203 ps), because there slow is set by the flag latch as sample rises, and leaves 96 ps at the crossing slow_hot, which is listed.
