@@ -246,3 +246,8 @@ The fourth round ran the landed slice on its extracted core with the lock bench 
      - The residual bench read slow 0.85 of a period after its edge, not where the logic reads it.
      - The residual bench reads bit and slow at the logic's capture edge (commit 970e36b). One valid window per corner from the capture runs: slow and bit settle by 1333, 1796 and 1218 ps after their decision's clki edge at the logic, and change no sooner than 370, 587 and 282 ps after the capture edge, at tt, slow and fast. flow/duras_cal.sdc takes 1.80 and 0.28 ns, and the self-checking logic test drives X on decision and slow before 1800 ps after their edge and from 280 ps after the capture edge.
      - residual at slow on the extracted core: 1.39 mV, with the decision balance 1.94 mV from the null (offset_after, 23.6 mV before) and no read between the rails. The logic test (tests/test_calibration_logic.py) with the window.
+   * - R28, R42
+     - major
+     - The README named no pin eye, clock edge or operating capture window.
+     - Named in README, section 2, and Calibration logic timing, section 4.
+     - Scratch runs, not kept: 60 mV inner eye lock, buffered clock, lock capture margins.

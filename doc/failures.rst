@@ -210,3 +210,5 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 
 10.13 With the three-latch sampler the data band lay at delay codes 34.5 to 46.5 at tt and 38.5 to 50.5 at fast on the extracted detector (signoff sim runs of those sources, not kept), and at fast the detector bench's threshold check at code 32 found no flag change, so detector_step and detector_monotonic gave no figure there. sample_p is 1.0 um instead of 1.4 um, which delays the sample instant by about 25 ps at tt and puts the band at 30.5 to 40.5 (tt), 32.5 to 44.5 (fast) and 30.5 to 38.5 (slow) in the detector runs of the final sources, whose rows the CI run of commit 75902bb repeats. It costs the capture at slow and code 63 some 107 ps (310 to 203 ps), because there slow is set by the flag latch as sample rises, and leaves 96 ps at the crossing slow_hot, which is listed.
+
+10.14 In lock runs on the extracted core at slow, with the delay code at 26 to 34, slow changed within about 120 ps of the logic's capture edge in four of 300 cycles and lay between the rails at a fifth (Calibration logic timing, section 4), while the capture bench at codes 63 and 0 leaves 203 and 587 ps. The detector's inner nodes were not saved in those runs, so the cause is not shown; a decision ending near the sample instant that leaves the catch latch between the rails (10.8) is the likely one. It is not repaired and is listed under sampler_margin.

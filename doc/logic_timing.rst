@@ -49,6 +49,20 @@ outputs                      0.4       0         rising edge    left to drivers,
 
 The window of decision and slow comes from the capture bench on the extracted core at every corner (`signoff sim signoff/duras.toml capture`), taken at clki's rising edge at the logic: the latest settling after the decision's own edge is 1.796 ns at slow (1.218 ns at fast), and the earliest change after the capture edge is 0.282 ns at fast (0.587 ns at slow). Each bound is the worst over the corners, rounded outward, and both Liberty corners use them.
 
+The capture bench takes the settling at delay code 63 and the change at code 0, with decisions of 5 and 60 mV that end away from the detector's sample instant. In operation the code stays near the middle of its range and many decisions end near the sample instant, and at slow the window is then narrower than the one constrained here. The table gives the delay codes held, the least setup and hold at the logic's input cells and the latest settling of slow after its decision's clki edge, in lock runs on the extracted core at each corner over the 300 capture edges after reset. These are scratch runs of the lock bench (`signoff sim` on the sources of commit ad60717, with the logic's clki, slow and bit inputs saved in a copy of the bench), not kept in the project.
+
+========= ========= ============== ============== ============== ================================
+Corner    Codes     Least setup    Least hold of  Latest         Captures of slow between
+                    of slow (ps)   either (ps)    settling of    the rails
+                                                  slow (ps)
+========= ========= ============== ============== ============== ================================
+tt        22 to 32  470            381 (bit)      1530           0
+slow      26 to 34  54             8 (slow)       1946           1 (0.55 V at 344.2 ns)
+fast      22 to 32  778            291 (bit)      1222           0
+========= ========= ============== ============== ============== ================================
+
+At slow, slow settled 54 and 116 ps before its capture edge in two cycles (codes 33 and 29), changed 8 and 108 ps after it in two others (codes 30 and 32), and lay between the rails at one capture edge. Every margin of bit, and every margin at tt and fast, is above 150 ps. The detector's own sampler_margin row is therefore not met at slow in operation (listed).
+
 decision, slow and freeze are driven by sg13g2_buf_1 and every output drives one sg13g2_buf_1 input (2.1 fF), as in duras_top. rst_n and clk are ideal.
 
 5 Results

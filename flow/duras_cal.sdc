@@ -17,6 +17,8 @@ create_clock -name clk -period 2.0 -waveform {0.0 1.0} [get_ports clk]
 # the rising edge of clki at the logic: the latest settling after their
 # decision's own edge (1.796 ns at slow, the worst corner) and the earliest
 # change after the capture edge (0.282 ns at fast), each rounded outward.
+# At slow in operation the window is narrower (Calibration logic timing,
+# section 4), and these delays do not hold it.
 set capture_latest   1.80
 set capture_earliest 0.28
 
