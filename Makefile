@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim stimuli layout test signoff contribution crossings clean
+.PHONY: all cosim stimuli layout test signoff contribution crossings stretch_corners clean
 
 all: cosim stimuli layout
 
@@ -70,6 +70,24 @@ crossings: all
 	  --out build/crossings/capture/$$corner > build/crossings/capture.$$corner.log 2>&1 \
 	  || { echo "failed: capture at $$corner, see build/crossings/capture.$$corner.log"; status=1; }; \
 	done; \
+	exit $$status
+
+# The stretch benches at slow and fast, which CI leaves out for its time:
+# errors at 1 Gb/s and analog power on the extracted core. The four runs go
+# side by side, each into a folder of its own.
+STRETCH_BENCHES = lock_1g power
+stretch_corners: all
+	mkdir -p build/stretch_corners
+	status=0; pids=""; \
+	for corner in slow fast; do for bench in $(STRETCH_BENCHES); do \
+	  signoff sim signoff/duras.toml $$bench --corner $$corner \
+	    --out build/stretch_corners/$$bench/$$corner > build/stretch_corners/$$bench.$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in slow fast; do for bench in $(STRETCH_BENCHES); do \
+	  echo "=== $$bench at $$corner"; tail -4 build/stretch_corners/$$bench.$$corner.log; \
+	done; done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

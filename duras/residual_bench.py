@@ -19,10 +19,14 @@ from duras.spice import SimulationError, environment, project_file, require, run
 from duras.stimuli import COMMON_MODE, RECORDS
 
 # The calibration runs the lock record to a few bits past freeze, because
-# the searches need only the frozen codes.
+# the searches need only the frozen codes. It freezes at bit 128, the lock
+# time that the specification allows, rather than at the lock bench's bit
+# 192: the eleven runs of this bench set the CI time, and every calibration
+# of the CI run of commit 75902bb had locked by bit 77.
 LOCK_RECORD   = RECORDS["lock"]
-RECORD        = dataclasses.replace(LOCK_RECORD, name="residual",
-                                    last_bit=LOCK_RECORD.freeze_bit + 4)
+FREEZE_BIT    = 128
+RECORD        = dataclasses.replace(LOCK_RECORD, name="residual", freeze_bit=FREEZE_BIT,
+                                    last_bit=FREEZE_BIT + 4)
 INJECTED      = 0.020
 AVERAGED_BITS = 32
 DELAY_PINS    = [f"dly{k}" for k in range(6)]
