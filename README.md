@@ -20,17 +20,17 @@ The analog top is duras_slice, which holds the bias, the trim DACs and the drawn
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 75902bb on 2026-12-23, started at 23:55 UTC. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 6d5bbf5 on 2026-12-25, started at 02:48 UTC. Since the CI run of commit 75902bb only the residual bench changed, whose calibration now freezes at bit 128, and every other figure of the table came out the same in both runs. The slow and fast cells of power and errors_1gbps come from `make stretch_corners` on the sources of commit 6d5bbf5, run on 2026-12-25 before that CI run, and equal those of the CI run of commit 75902bb. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
-The lock and residual benches send PRBS7 at 500 Mb/s from a 50 ohm source through the bench channel (benches/duras_channel.spice), 60 mV differential at the source from reset to freeze and 20 mV after it. The 60 mV and 20 mV eyes of the table are these source levels. At the sampler pins the 60 mV source gives a 26.8 mV inner eye and a 58.3 mV peak, as the channel bench prints them (`signoff sim signoff/duras.toml channel --corner tt` on commit ad60717, schematic preamplifier load), and the 20 mV source a third of each (8.9 mV inner eye), since the levels scale with the source. The loop calibrates before freeze, so offset_after and offset_at_freeze hold at the 26.8 mV inner eye.
+The lock and residual benches send PRBS7 at 500 Mb/s from a 50 ohm source through the bench channel (benches/duras_channel.spice), 60 mV differential at the source from reset to freeze and 20 mV after it. Freeze comes at bit 192 in the lock bench and at bit 128, the lock time that the specification allows, in the residual bench's calibration. The 60 mV and 20 mV eyes of the table are these source levels. At the sampler pins the 60 mV source gives a 26.8 mV inner eye and a 58.3 mV peak, as the channel bench prints them (`signoff sim signoff/duras.toml channel --corner tt` on commit ad60717, schematic preamplifier load), and the 20 mV source a third of each (8.9 mV inner eye), since the levels scale with the source. The loop calibrates before freeze, so offset_after and offset_at_freeze hold at the 26.8 mV inner eye.
 
-A larger eye at the pins leaves the trim further from the null, because the decision time then moves less per millivolt of offset (Design review, section 3, R28). With the source raised to 134.5 mV until freeze, which gives a 60 mV inner eye at the pins, lock came at bits 68, 66 and 77 at tt, slow and fast, and the offset at the frozen code was 4.87, 10.69 and 4.50 mV, over 3 mV at every corner. At slow the 20 mV source eye after freeze then gave 15 errors in bits 200 to 299. The residual bench, run on the same record, found the decision balance at the frozen code 5.25, 11.0 and 4.63 mV from the null (offset_after) and gave no residual, because its search for the flag's balance found no flag edge within its window at any corner, so whether the residual as specified holds at that eye is not shown. These are scratch runs of the lock and residual benches on the extracted core (`signoff sim` on the sources of commit ad60717, with the record's source level changed in a copy), not kept in the project.
+A larger eye at the pins leaves the trim further from the null, because the decision time then moves less per millivolt of offset (Design review, section 3, R28). With the source raised to 134.5 mV until freeze, which gives a 60 mV inner eye at the pins, lock came at bits 68, 66 and 77 at tt, slow and fast, and the offset at the frozen code was 4.87, 10.69 and 4.50 mV, over 3 mV at every corner. At slow the 20 mV source eye after freeze then gave 15 errors in bits 200 to 299. The residual bench, run on the same record with its freeze at bit 192 as on that commit, found the decision balance at the frozen code 5.25, 11.0 and 4.63 mV from the null (offset_after) and gave no residual, because its search for the flag's balance found no flag edge within its window at any corner, so whether the residual as specified holds at that eye is not shown. These are scratch runs of the lock and residual benches on the extracted core (`signoff sim` on the sources of commit ad60717, with the record's source level changed in a copy), not kept in the project.
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| residual (mV) | at most 3 | 1.32 | 1.39 | 1.38 | extracted core |
-| residual_mismatch, eight samples at tt (mV) | at most 3 | 2.74, 2.18, 1.89, 1.68, 3.05, 1.83, 1.23, 2.14 (not met in sample 5) | - | - | extracted core |
-| offset_before and offset_after, 20 mV injected (mV) | reported | 20.59 and 1.31 | 20.73 and 1.94 | 20.45 and 1.06 | extracted core |
+| residual (mV) | at most 3 | 1.57 | 1.33 | 1.32 | extracted core |
+| residual_mismatch, eight samples at tt (mV) | at most 3 | 2.92, 2.30, 2.01, 1.49, 3.12, 2.13, 1.29, 2.39 (not met in sample 5) | - | - | extracted core |
+| offset_before and offset_after, 20 mV injected (mV) | reported | 20.59 and 1.31 | 20.75 and 0.63 | 20.45 and 1.06 | extracted core |
 | lock_time, 20 mV injected, 60 mV source eye (bit periods) | at most 128 | 68 | 66 | 66 | extracted core |
 | function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 | extracted core |
 | errors_20mv, errors over bits 200 to 299 at the 20 mV source eye | 0 | 0 | 0 | 0 | extracted core |
@@ -38,9 +38,9 @@ A larger eye at the pins leaves the trim further from the null, because the deci
 | capture_setup, settling of slow at code 63 before the capture edge, the project's own row (ps) | at least 150 | 668 | 203 | 782 | extracted core |
 | capture_hold, capture edge to the first change of bit or slow, the project's own row (ps) | at least 150 | 370 | 587 | 282 | extracted core |
 | clk_to_output at 5 mV, clk from a 50 ps linear edge through 50 ohm, 10 fF and the logic's input cell on bit (ps) | at most 800 | 452 | 790 | 346 | extracted core |
-| power (uW) | at most 600 | 797, not met | 658, printed | 1006, printed | extracted core |
+| power (uW) | at most 600 | 797, not met | 658, make stretch_corners | 1006, make stretch_corners | extracted core |
 | power_stretch (uW) | at most 350, stretch | 797, not met | - | - | extracted core |
-| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 0 | 46, no lock, printed | 0, printed | extracted core |
+| errors_1gbps, errors over bits 200 to 299 at 1 Gb/s | 0, stretch | 0 | 46, no lock, make stretch_corners | 0, make stretch_corners | extracted core |
 | trim_step (mV) | 1.0 to 1.5 | 1.28 | 1.35 | 1.21 | extracted core |
 | trim_range (mV) | at least 63 | 80.7 | 85.1 | 76.3 | extracted core |
 | bias_startup (ns) | at most 1000 | 81 | 89 | 72 | extracted core |
@@ -83,7 +83,7 @@ Run the tests:
 
     make test
 
-CI runs `.ci/run`, which installs the packages, builds, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. Two studies run outside CI and write their results to doc/: `make contribution` (the mismatch contributions) and `make crossings` (the block benches at the crossings of the ranges). The layout pictures in doc/ are made by `klayout -zz -r layout/plot.py -rd cells="duras_preamp duras_latch duras_srlatch duras_detector duras_core"` after `make layout`.
+CI runs `.ci/run`, which installs the packages, builds, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. Two studies run outside CI and write their results to doc/: `make contribution` (the mismatch contributions) and `make crossings` (the block benches at the crossings of the ranges). `make stretch_corners` runs the stretch benches lock_1g and power at slow and fast, which CI leaves out for its time; it fails while lock_1g does not lock at slow. The layout pictures in doc/ are made by `klayout -zz -r layout/plot.py -rd cells="duras_preamp duras_latch duras_srlatch duras_detector duras_core"` after `make layout`.
 
 ## 4 Files
 
