@@ -10,12 +10,12 @@ The specification aims CI at 30 minutes on 8 cores, so this run is about 69 minu
 
 On this host ngspice ran at a little under half the speed of the CI run of commit 75902bb on 2026-12-23, which took 3672 s: in a clean-clone run of commit 873f8a6 on 2026-12-24 the residual runs took 3052 to 3757 s against 1310 to 1758 s, and lock 1940 to 2127 s against 883 to 952 s, with the same sources. In such a run of commit fe2512a the fast residual run passed the 60-minute time-out of its bench, and the landing CI of commit 873f8a6 ran past its two hours. Two changes in commit 6d5bbf5 cut the time:
 
-- The residual bench's calibration freezes at bit 128, the lock time that the specification allows, instead of at bit 192, which cut a calibration at tt from 1228 s to 890 s in scratch runs made beside two or three others. Every calibration of the CI runs of commits 75902bb and 6d5bbf5 locked by bit 77. The residual moved from 1.32 to 1.57 mV at tt, because the delay code forced in the searches is the mean over the 32 bits before freeze, 23 there against 26.
+- The residual bench's calibration freezes at bit 128, the lock time that the specification allows, instead of at bit 192, which cut a calibration at tt from 1228 s to 890 s in scratch runs made beside two or three others and not kept in the project. Every calibration of the CI runs of commits 75902bb and 6d5bbf5 locked by bit 77. The residual moved from 1.32 to 1.57 mV at tt with the same frozen code, -15, while the delay code forced in the searches, the mean over the 32 bits before freeze, became 23 against 26; that the delay code moved the detector balance is likely, and no run separated it.
 - The project's own stretch rows that printed lock_1g and power at slow and fast, which gate nothing, left CI for `make stretch_corners`, which took 17 minutes for its four runs side by side.
 
 signoff/duras.toml doubles every time-out of the slice configuration (patience = 2), so that a run slowed by the host does not fail on its time-out alone.
 
-Tried in scratch runs and not kept: a 20 ps cap on the step of the lock record's transients (against 10 ps) cut a calibration by 15 % and left the lock bench's figures at tt unchanged, but it moved the residual calibration's frozen code at tt from -15 to -14 and offset_after from 1.31 to 2.75 mV; the KLU solver ran the clock-to-output bench at tt in 93 s against 97 s with Sparse.
+Tried in scratch runs, which are not kept in the project, and not adopted: a 20 ps cap on the step of the lock record's transients (against 10 ps) cut a calibration by 15 % and left the lock bench's figures at tt unchanged, but it moved the residual calibration's frozen code at tt from -15 to -14 and offset_after from 1.31 to 2.75 mV; the KLU solver ran the clock-to-output bench at tt in 93 s against 97 s with Sparse.
 
 2 Bench minutes
 ---------------

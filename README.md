@@ -20,7 +20,7 @@ The analog top is duras_slice, which holds the bias, the trim DACs and the drawn
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 6d5bbf5 on 2026-12-25, started at 02:48 UTC. Since the CI run of commit 75902bb only the residual bench changed, whose calibration now freezes at bit 128, and every other figure of the table came out the same in both runs. The slow and fast cells of power and errors_1gbps come from `make stretch_corners` on the sources of commit 6d5bbf5, run on 2026-12-25 before that CI run, and equal those of the CI run of commit 75902bb. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 6d5bbf5 on 2026-12-25, started at 02:48 UTC. Since the CI run of commit 75902bb, of the benches only the residual bench changed, whose calibration now freezes at bit 128, and CI no longer runs lock_1g and power at slow and fast; every other figure of the table came out the same in both runs. The slow and fast cells of power and errors_1gbps come from `make stretch_corners` on the sources of commit 6d5bbf5, run on 2026-12-25 before that CI run, and equal those of the CI run of commit 75902bb. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 The lock and residual benches send PRBS7 at 500 Mb/s from a 50 ohm source through the bench channel (benches/duras_channel.spice), 60 mV differential at the source from reset to freeze and 20 mV after it. Freeze comes at bit 192 in the lock bench and at bit 128, the lock time that the specification allows, in the residual bench's calibration. The 60 mV and 20 mV eyes of the table are these source levels. At the sampler pins the 60 mV source gives a 26.8 mV inner eye and a 58.3 mV peak, as the channel bench prints them (`signoff sim signoff/duras.toml channel --corner tt` on commit ad60717, schematic preamplifier load), and the 20 mV source a third of each (8.9 mV inner eye), since the levels scale with the source. The loop calibrates before freeze, so offset_after and offset_at_freeze hold at the 26.8 mV inner eye.
 
