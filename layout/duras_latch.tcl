@@ -431,6 +431,16 @@ foreach x [list [expr {-$x_vss}] $x_vss] {
 set nwell_bottom [expr {$y_pcross - $width_cross / 2.0 - 0.31}]
 set nwell_top    [expr {$y_bufp + $width_bufp / 2.0 + 0.31}]
 rect nwell [expr {-$x_vdda - 0.45}] $nwell_bottom [expr {$x_vdda + 0.45}] $nwell_top
+
+# Side taps under the vss columns run up from the bottom tap to the NWell's
+# lower edge, so that every part of the lower NMOS rows lies within the
+# kit's 20 um of a substrate tie (LU.b): the top of the cross pair lies
+# 20.35 um above the bottom tap and 2.5 um beside a side tap. They stop
+# there because the core runs vdda out of the cell on Metal1 at the vdda
+# rail; the top tap is near enough for the clock buffer's NMOS row.
+foreach x [list [expr {-$x_vss}] $x_vss] {
+    vtap p $x $y_tap_bottom $nwell_bottom
+}
 tap n [expr {-$x_vdda - 0.15}] [expr {$x_vdda + 0.15}] $y_tap_nwell
 rect m1 [expr {-$x_vdda - 0.13}] [expr {$y_rail_vdda - 0.13}] \
     [expr {$x_vdda + 0.13}] [expr {$y_rail_vdda + 0.13}]

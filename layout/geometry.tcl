@@ -58,17 +58,28 @@ proc stack {x y from to} {
     }
 }
 
-proc tap {kind x1 x2 y} {
+# diffusion and contact of a p or n tap
+proc tap_layers {kind} {
     if {$kind eq "p"} {
-        set diffusion psd
-        set contact   psc
-    } else {
-        set diffusion nsd
-        set contact   nsc
+        return {psd psc}
     }
+    return {nsd nsc}
+}
+
+proc tap {kind x1 x2 y} {
+    lassign [tap_layers $kind] diffusion contact
     rect $diffusion $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
     rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
     rect m1 [expr {$x1 + 0.05}] [expr {$y - 0.13}] [expr {$x2 - 0.05}] [expr {$y + 0.13}]
+}
+
+# a tap running up from y1 to y2, whose contacts keep clear of the
+# horizontal taps it joins at its ends
+proc vtap {kind x y1 y2} {
+    lassign [tap_layers $kind] diffusion contact
+    rect $diffusion [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+    rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.38}] [expr {$x + 0.08}] [expr {$y2 - 0.38}]
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 proc label_port {name layer x y index} {
