@@ -20,7 +20,7 @@ The analog top is duras_slice, which holds the bias, the trim DACs and the drawn
 
 ## 2 Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 6d5bbf5 on 2026-12-25, started at 02:48 UTC. Since the CI run of commit 75902bb, of the benches only the residual bench changed, whose calibration now freezes at bit 128, and CI no longer runs lock_1g and power at slow and fast; every other figure of the table came out the same in both runs. The slow and fast cells of power and errors_1gbps come from `make stretch_corners` on the sources of commit 6d5bbf5, run on 2026-12-25 before that CI run, and equal those of the CI run of commit 75902bb. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 204cf86 on 2026-12-26, started at 00:36 UTC. CI does not run lock_1g and power at slow and fast, and those cells of power and errors_1gbps come from `make stretch_corners` on the same clone, run after that CI run. Every slice row of `signoff run signoff/duras.toml` simulates the extracted core duras_core (preamplifier, latch, SR latch and detector with the routes between them) with the bias, the trim DACs and the logic's buffers as schematics, and the rows of the drawn blocks' own configurations simulate their extracted layouts; the last column says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). A dash marks a row that the specification sets at typical only.
 
 The lock and residual benches send PRBS7 at 500 Mb/s from a 50 ohm source through the bench channel (benches/duras_channel.spice), 60 mV differential at the source from reset to freeze and 20 mV after it. Freeze comes at bit 192 in the lock bench and at bit 128, the lock time that the specification allows, in the residual bench's calibration. The 60 mV and 20 mV eyes of the table are these source levels. At the sampler pins the 60 mV source gives a 26.8 mV inner eye and a 58.3 mV peak, as the channel bench prints them (`signoff sim signoff/duras.toml channel --corner tt` on commit ad60717, schematic preamplifier load), and the 20 mV source a third of each (8.9 mV inner eye), since the levels scale with the source. The loop calibrates before freeze, so offset_after and offset_at_freeze hold at the 26.8 mV inner eye.
 
@@ -28,15 +28,15 @@ A larger eye at the pins leaves the trim further from the null, because the deci
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| residual (mV) | at most 3 | 1.57 | 1.33 | 1.32 | extracted core |
-| residual_mismatch, eight samples at tt (mV) | at most 3 | 2.92, 2.30, 2.01, 1.49, 3.12, 2.13, 1.29, 2.39 (not met in sample 5) | - | - | extracted core |
+| residual (mV) | at most 3 | 1.63 | 1.33 | 1.32 | extracted core |
+| residual_mismatch, eight samples at tt (mV) | at most 3 | 2.92, 2.24, 2.01, 1.55, 3.12, 2.13, 1.29, 2.39 (not met in sample 5) | - | - | extracted core |
 | offset_before and offset_after, 20 mV injected (mV) | reported | 20.59 and 1.31 | 20.75 and 0.63 | 20.45 and 1.06 | extracted core |
 | lock_time, 20 mV injected, 60 mV source eye (bit periods) | at most 128 | 68 | 66 | 66 | extracted core |
 | function and function_typ, errors over bits 128 to 191 | 0 | 0 | 0 | 0 | extracted core |
 | errors_20mv, errors over bits 200 to 299 at the 20 mV source eye | 0 | 0 | 0 | 0 | extracted core |
 | offset_at_freeze, the project's own row (mV) | at most 3 | 1.09 | 1.39 | 0.92 | extracted core |
 | capture_setup, settling of slow at code 63 before the capture edge, the project's own row (ps) | at least 150 | 668 | 203 | 782 | extracted core |
-| capture_hold, capture edge to the first change of bit or slow, the project's own row (ps) | at least 150 | 370 | 587 | 282 | extracted core |
+| capture_hold, capture edge to the first change of bit or slow, the project's own row (ps) | at least 150 | 369 | 587 | 282 | extracted core |
 | clk_to_output at 5 mV, clk from a 50 ps linear edge through 50 ohm, 10 fF and the logic's input cell on bit (ps) | at most 800 | 452 | 790 | 346 | extracted core |
 | power (uW) | at most 600 | 797, not met | 658, make stretch_corners | 1006, make stretch_corners | extracted core |
 | power_stretch (uW) | at most 350, stretch | 797, not met | - | - | extracted core |
@@ -47,7 +47,7 @@ A larger eye at the pins leaves the trim further from the null, because the deci
 | channel_level_gap at 500 Mb/s and 1 Gb/s, the project's own rows (mV) | at most 2 | 0.82 and 0.84 | 0.82 and 0.84 | 0.82 and 0.84 | schematic preamplifier load |
 | core_clk_to_output, the core's own row, same sources and load (ps) | at most 800 | 452 | 790 | 346 | extracted core |
 | preamp_gain, the preamplifier's own row | at least 1.0 | 1.16 | 1.24 | 1.07 | extracted preamplifier |
-| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.024 | 0.027 | 0.033 | extracted latch |
+| latch_skew, polarity skew with the offset removed (ps) | at most 0.4 | 0.026 | 0.027 | 0.033 | extracted latch |
 | latch_hysteresis (mV) | at most 1 | 0.05 | 0.19 | 0.05 | extracted latch |
 | latch_dip_margin, loser's dip over the SR latch's switching point (mV) | at least 20 | 48 | 29 | 89 | extracted latch |
 | srlatch_delay, outputs split by half the supply to bit (ps) | at most 160 | 71 | 135 | 44 | extracted SR latch |
@@ -56,11 +56,11 @@ A larger eye at the pins leaves the trim further from the null, because the deci
 | sampler_margin, latest settling of slow before the capture edge, decision at the sample instant, the detector's own row (ps) | at least 150 | 614 | no figure; under 150 in operation, listed | 829 | extracted detector |
 | sampler_double_changes, cycles in which slow crosses half the supply twice, the detector's own row | 0 | 1, not met | no figure, listed | 0 | extracted detector |
 
-Two rows of the specification (power at tt and residual_mismatch in sample 5) and the detector's sampler rows are not met, and are listed in signoff/pending with their reasons. The logic now captures bit and slow on the rising edge of clki a full period after their decision, and the detector's slave follows clki, so the loop locks at slow on the extracted core with 0 errors and 1.39 mV at freeze, where it froze 22.7 mV from the null before. In the capture bench, at delay codes 63 and 0 with decisions away from the detector's sample instant, bit and slow are valid at the logic from 1333, 1796 and 1218 ps after their decision's clki edge to 370, 587 and 282 ps after the capture edge, at tt, slow and fast. flow/duras_cal.sdc and the logic test take that window, and the static timing of the logic against it fails on the capture of slow (Calibration logic timing, section 5; listed). In operation the window at slow is narrower: in a lock run at slow, slow settled less than 150 ps before the capture edge in two cycles, changed less than 150 ps after it in two others and lay between the rails at one capture edge (Calibration logic timing, section 4; listed under sampler_margin). At the crossing slow_hot the capture leaves 96 ps of setup (Crossings, section 3; listed). The slice takes 797 uW at tt, 65 uW more than in the CI run of commit d3dc601, after the detector's flip-flop became the three-latch sampler and its wiring grew from 418 to 461 fF; how that splits by block is not measured yet. In the sampler sweep at tt, one decision ending at the sample instant left the catch latch between the rails past the fall of clki and slow changed twice (Design failures, 10.11), and at slow the sweep gives no figure because the boundary moves with the last flag.
+Two rows of the specification (power at tt and residual_mismatch in sample 5) and the detector's sampler rows are not met, and are listed in signoff/pending with their reasons. The logic now captures bit and slow on the rising edge of clki a full period after their decision, and the detector's slave follows clki, so the loop locks at slow on the extracted core with 0 errors and 1.39 mV at freeze, where it froze 22.7 mV from the null before. In the capture bench, at delay codes 63 and 0 with decisions away from the detector's sample instant, bit and slow are valid at the logic from 1333, 1796 and 1218 ps after their decision's clki edge to 369, 587 and 282 ps after the capture edge, at tt, slow and fast. flow/duras_cal.sdc and the logic test take that window, and the static timing of the logic against it fails on the capture of slow (Calibration logic timing, section 5; listed). In operation the window at slow is narrower: in a lock run at slow, slow settled less than 150 ps before the capture edge in two cycles, changed less than 150 ps after it in two others and lay between the rails at one capture edge (Calibration logic timing, section 4; listed under sampler_margin). At the crossing slow_hot the capture leaves 96 ps of setup (Crossings, section 3; listed). The slice takes 797 uW at tt, 65 uW more than in the CI run of commit d3dc601, after the detector's flip-flop became the three-latch sampler and its wiring grew from 418 to 461 fF; how that splits by block is not measured yet. In the sampler sweep at tt, one decision ending at the sample instant left the catch latch between the rails past the fall of clki and slow changed twice (Design failures, 10.11), and at slow the sweep gives no figure because the boundary moves with the last flag.
 
 clk_to_output and core_clk_to_output hold for the sources and load of the clock-to-output bench: clk from a 50 ps linear edge through 50 ohm (30 ps from 20 to 80 % at the clk pin at slow), and 10 fF with the logic's sg13g2_dlygate4sd2_1 input on bit. A slower clock edge lengthens the delay past 800 ps at slow, and more load on bit lengthens it further. With clk driven by an sg13g2_buf_4 at 1.08 V (48.5 ps from 20 to 80 % at the pin) the delay at slow was 815.8 ps, and 818.7 ps with one sg13g2_buf_1 input more on bit, against 789.5 ps with the bench's own source. These three are scratch runs of the clock-to-output bench on the extracted core (`signoff sim` at slow on the sources of commit ad60717, with the clock driver and load changed in a copy), not kept in the project.
 
-The table gives the drawn cells' sizes and extracted wiring capacitance from the CI run of commit 75902bb.
+The table gives the drawn cells' sizes and extracted wiring capacitance from the CI run of commit 204cf86.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
