@@ -152,7 +152,7 @@ Each failure met while designing the blocks is kept here with its cause and fix.
 
 7.19 On the extracted core at slow the loop stays at trim +1 to +3 and freezes 22.7 mV from the null, while the schematic core with the same circuits locks with 0.06 mV at freeze. The residual bench, which forces the codes and reads the flags itself, finds the flag balance at 23.3 mV as well, so the flags as read do not follow the decision time there. The detector's slow output settles 1.2 to 1.4 ns after the rising clock edge at slow, after the falling edge of clki on which the logic reads it, so each flag is probably read one cycle late. The cause is not confirmed, and the rows are listed. Closed: the fourth review round read the waveforms of that lock run and found slow settling 1153 to 1833 ps after the rising clock edge, after the falling edge of clki at about 1.1 ns, so each trim step paired a decision with the flag of the decision before, which on PRBS7 carries no sign. The logic now captures bit and slow on the next rising edge of clki (commit 49cbb03) and the detector's slave follows clki (10.10), and in the CI run of commit 75902bb the loop locks at slow with 0 errors at the 20 mV eye and 1.39 mV at freeze.
 
-7.20 The drawn latch had substrate ties only in rows at its bottom and top, so the upper end of the NMOS cross pair lay 20.35 um from the bottom tie and 22.87 um from the top one, beyond the 20 um of the kit's LU.b. The kit's KLayout deck did not flag it, because it flags only N+Activ shapes that touch no tie widened by 20 um, and the lower part of the cross pair does. Side ties under the vss columns now run from the bottom tie up to the NWell, 2.5 um beside the cross pair, and tests/test_substrate_ties.py checks every portion of N+Activ in PWell of each drawn block.
+7.20 The drawn latch had substrate ties only in rows at its bottom and top, so the upper end of the NMOS cross pair lay 20.35 um from the bottom tie and 22.87 um from the top one (measured on the layout of commit 771c580), beyond the 20 um of the kit's LU.b. The kit's KLayout deck did not flag it, because it flags only N+Activ shapes that touch no tie widened by 20 um, and the lower part of the cross pair does. Side ties under the vss columns now run from the bottom tie up to the NWell, 2.5 um beside the cross pair in the layout of commit 204cf86, and tests/test_substrate_ties.py checks every portion of N+Activ in PWell of each drawn block.
 
 9 Capture edge and logic timing
 -------------------------------

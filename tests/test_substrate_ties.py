@@ -35,9 +35,10 @@ def far_parts(layout, cell, reach_um=REACH_UM):
     """Portions of N+Activ in PWell beyond reach_um of every pSD-PWell tie,
     as boxes in um."""
     activ = region(layout, cell, ACTIV)
+    psd = region(layout, cell, PSD)
     pwell = db.Region(cell.bbox()) - region(layout, cell, PWELL_BLOCK) - region(layout, cell, NWELL)
-    ties = (activ & region(layout, cell, PSD)) & pwell
-    nmos = (activ - region(layout, cell, PSD) - region(layout, cell, NSD_BLOCK)) & pwell
+    ties = (activ & psd) & pwell
+    nmos = (activ - psd - region(layout, cell, NSD_BLOCK)) & pwell
 
     # A 64-gon inscribed in the 20 um circle keeps the reach on the safe side.
     radius = reach_um / layout.dbu
